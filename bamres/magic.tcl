@@ -1,0 +1,122 @@
+# BAMRES drawing in Magic
+
+# Paint a placed plan into a new cell. Coordinates are in nm, and Magic's
+# internal unit on sky130A is 5 nm.
+proc bamres::draw {plan} {
+    set cell [dict get $plan cell]
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        bamres::fail "$cell: a cell of that name is already loaded"
+    }
+    cellname create $cell
+    load $cell
+    snap internal
+    box values 0 0 0 0
+
+    # Paint metals before contacts, so that no contact is painted over
+    set order {metal2 metal3 mimcap metal4 mimcc via2 via3}
+    foreach layer $order {
+        foreach shape [dict get $plan shapes] {
+            lassign $shape kind x0 y0 x1 y1
+            if {$kind ne $layer} continue
+            box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
+            paint $kind
+        }
+    }
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] ni $order} {
+            bamres::fail "$cell: layer '[lindex $shape 0]' has no paint order"
+        }
+    }
+
+    # Label ports in netlist order
+    set ports [dict get $plan ports]
+    foreach label [dict get $plan labels] {
+        lassign $label text layer x0 y0 x1 y1
+        box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
+        label $text c $layer
+        port make [expr {[lsearch -exact $ports $text] + 1}]
+    }
+
+    lassign [dict get $plan bbox] x0 y0 x1 y1
+    property FIXED_BBOX "[expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]"
+    return $cell
+}
+
+# Draw one cell from its parameters and write its layout, netlist and area
+# report into the build folder. The outputs are written to a scratch folder
+# and moved into place only when all of them exist, so a failed call leaves no
+# file of that cell behind. Returns the bounding box, area and ports.
+proc bamres::make_cell {cell params build {source {}}} {
+    set outputs [list \
+            [file join $build mag $cell.mag] \
+            [file join $build gds $cell.gds] \
+            [file join $build spice $cell.spice] \
+            [file join $build area $cell.area]]
+    foreach output $outputs {
+        file delete -force $output
+    }
+    set scratch [file join $build scratch $cell]
+    file delete -force $scratch
+
+    set failed [catch {
+        set plan [plan $cell $params]
+
+        file mkdir $scratch
+        draw $plan
+
+        # Save from inside the scratch folder, because Magic renames a cell
+        # after the path that it is saved to
+        set here [pwd]
+        cd $scratch
+        set written [catch {
+            save $cell
+            gds write $cell.gds
+        } message options]
+        cd $here
+        if {$written} {
+            return -options $options $message
+        }
+
+        set channel [open [file join $scratch $cell.spice] w]
+        puts -nonewline $channel [netlist_text $cell [dict get $plan ports] [dict get $plan devices] $source]
+        close $channel
+
+        lassign [dict get $plan bbox] x0 y0 x1 y1
+        set line [area_line $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+        set channel [open [file join $scratch $cell.area] w]
+        puts $channel $line
+        close $channel
+
+        foreach output $outputs {
+            if {![file exists [file join $scratch [file tail $output]]]} {
+                fail "$cell: [file tail $output] was not written"
+            }
+        }
+        foreach output $outputs {
+            file mkdir [file dirname $output]
+            file rename -force [file join $scratch [file tail $output]] $output
+        }
+    } message options]
+    file delete -force $scratch
+    if {$failed} {
+        foreach output $outputs {
+            file delete -force $output
+        }
+        return -options $options $message
+    }
+    return [dict create cell $cell bbox [dict get $plan bbox] area_um2 [dict get $plan area_um2] \
+            ports [dict get $plan ports] report $line]
+}
+
+# Build one cell from its parameter file
+proc bamres::build {path build {kit sky130A}} {
+    set cell [cell_name $path]
+    foreach kind {mag gds spice area} {
+        file delete -force [file join $build $kind $cell.$kind]
+    }
+    check_kit $kit
+    if {[tech name] ne $kit} {
+        fail "$cell: Magic runs technology '[tech name]', not kit '$kit'"
+    }
+    return [make_cell $cell [read_params $path] $build $path]
+}

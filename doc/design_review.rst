@@ -1,0 +1,99 @@
+Design review
+=============
+
+The BAMRES plan was reviewed before any design work by reviewers who had no part in it, and who were given only the requirements and the plan. Each finding below is a failing case that a reviewer worked through, the fix that the plan took, and the test or run that covers it. Where the part that carries the test is not built yet, the row names that part, and the part stands as a ``plan:`` row in ``signoff/pending`` until it is built. A later change to the architecture gets the same review, and its findings are added here.
+
+Findings of the first review
+----------------------------
+
+These are the findings of "Design review of the BAMRES plan", in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's ngspice models leave ``res_xhigh_po`` flat over temperature (1.474969, 1.474974 and 1.474936 MΩ at −40, 27 and 125 °C for a 0.35 × 200 µm strip), against ratios of 1.178 and 0.784 from the card's tc1 and tc2. With the 27 °C trim code held, f0 moves −15.1 % and +27.6 %.
+     - blocker
+     - Every bench that runs over temperature scales the body length of each poly resistor by tc1 and tc2 read from the kit's model file. The trim search runs once at 27 °C and the code is held. R2 is partly ``res_iso_pw`` so that R_P·R2 drifts little.
+     - Not built yet. The resistor temperature correction (``plan:study:resistor_tc``) carries a unit test of one strip at −40, 27 and 125 °C against 1.178 and 0.784 within 1 %. The rows ``lf_q`` and ``lf_f0`` run with the held code.
+   * - R2
+     - With the input pair biased by the ``vx`` common mode, I_D(V_GS) sets the current and R_bias has no effect, so ``gm_trim`` moves nothing. Gm is +27 % at ff and sf −40 °C and −22 % at ss 125 °C, and Q reaches −3.7 at ff −40 °C.
+     - blocker
+     - The constant-gm reference sets the pair's current, through a replica loop or a tail source below the tail resistor, so that Gm ∝ 1/R_bias.
+     - Not built yet. The ``ota`` CACE datasheet (``plan:cace:ota``) steps ``gm_trim`` through 0, 8 and 15 at tt, ss_hot and ff_cold. The row ``lf_q`` covers the loop.
+   * - R3
+     - A full transistor-level record takes 22 to 53 minutes at one corner, and its 8,192 samples leave only 8 bins in the band, with SNDR scattering by 1.7 to 2.3 dB over seeds.
+     - blocker
+     - DR, peak SNDR and HD3 come from the behavioural loop on 65,536 samples. The transistor-level record is a short form of about 1,000 periods at tt, ss_hot and ff_cold, judged by the vy error and the PSD gap. A long record runs outside CI.
+     - Not built yet. The rows ``tran_vy_error`` and ``tran_psd_gap`` (``plan:block:ctdsm``), and a unit test of the behavioural loop (``plan:study:behavioural_loop``) that rejects a record with fewer than 64 bins in band. ``.ci/run`` prints the time of each step now.
+   * - R4
+     - A magnitude fit gives the same normalised \|H_DAC\| at Gm = 10 µS (Q = +1.02) and 17.86 µS (Q = −1.02, unstable), so an unstable filter passes, and a peak-based Q voids the run for the C3 fault.
+     - major
+     - f0 and Q come from a least-squares fit of the complex H_DAC with a signed 1/(ω0 Q), and the trim search steps Gm down whenever Q < 0.
+     - Not built yet. The ``loopfilter`` bench (``plan:block:loopfilter``) carries fit tests on Q = +1.02, −1.02 and 0.167 within 1 %, and the fault ``c3_cross`` (``plan:fault:c3_cross``) must fail on its printed Q.
+   * - R5
+     - The first noise bin of a 65,536-point FFT with a Hann window is 937.5 Hz, and 55.7 % of the 1/f power from 20 Hz to 20 kHz lies below it, so a total of 79.9 dB reads as 83.2 dB.
+     - major
+     - Every SNR, SNDR and DR figure adds the in-band integral of ``.noise`` from 20 Hz to the first bin used.
+     - Not built yet. The behavioural loop (``plan:study:behavioural_loop``) carries a test with a synthetic 1/f source at 80.0 dB, which must read 80.0 ± 0.5 dB and move by 3 dB when its power is halved.
+   * - R6
+     - A ring check that merges tap and li1 passes a 20 × 20 µm p-tap ring with a 1 µm cut in tap under continuous li1, and a deep n-well ring cut in n-well only. LVS sees one net and DRC has nothing to flag.
+     - major
+     - The ring check tests the defining layer alone, tap diffusion with its implant, or n-well overlapping the deep n-well edge all round. Metal never counts.
+     - Not built yet. The ``ring`` primitive and the ring check (``plan:primitive:ring``, ``plan:check:ring_closure``) carry the planted faults of a full cut, a diffusion-only cut and an n-well-only cut (``plan:fault:ring_gap``).
+   * - R7
+     - A Verilog-A comparator that follows tanh(vy) for the whole clock-high phase closes an analog loop, which settles at analog DAC levels (median 0.354) and gives 130 to 151 dB SQNDR against 114.4 dB.
+     - major
+     - Two continuous latches in master-slave order, of which only the second drives the DAC.
+     - Not built yet. The Verilog-A model (``plan:view:veriloga``) carries a noise-free run at −6 dBFS in which every DAC level lies within 5 % of ±1 and SQNDR within 2 dB of the behavioural loop.
+   * - R8
+     - The kit spreads ``res_xhigh_po`` by ±15 % and MIM by +15.7/−14.3 %, so untrimmed f0 spans 0.633 to 1.717 of nominal. A 30 pF bank against 25.7 pF nominal leaves f0 at +17.5 % at ff with low R and C.
+     - major
+     - The sizing study derives the span of the C bank from the kit's corner parameters and the residual temperature drift, and sizes the bank for it, with ``r2_trim`` in the search where that saves area.
+     - Not built yet. The sizing study (``plan:study:sizing``) carries a test that derives the span from the kit's parameters and fails on a shorter bank. The row ``lf_f0`` covers ss_hot and ff_cold.
+   * - R9
+     - A 48-run trim search took 14.3 s (82.9 s with 50 µm resistor strips), so 55 to 135 searches take 10 to 93 minutes on 2 cores against 6 planned.
+     - major
+     - f0 and Q are searched by bisection with at most 12 ``.ac`` runs each, the Monte Carlo rows run at tt and 27 °C, and large resistors are a few long instances.
+     - Not built yet. The ``loopfilter`` bench (``plan:block:loopfilter``) carries a test that fails when a search uses more than 12 ``.ac`` runs. ``.ci/run`` prints the time of each step now.
+   * - R10
+     - capm.2a, capm.11 and capm.3 put units of different capacitors 1.48 µm apart, so 30 pF in 5 µm units with a dummy ring needs 28,400 µm² (1.06 fF/µm²), not 18,000 µm².
+     - minor
+     - MIM is budgeted at 1.1 fF/µm², C1 stays floating, and units that share a bottom plate sit side by side.
+     - ``mim_array`` shares plates along runs (unit test ``centroid-12`` checks the 0.84 µm gaps). From ``make layouts`` of this release, ``mim_c1`` reaches 1.51 fF/µm² (21.1 pF in 13,992 µm²) and ``mim_c3`` 1.14 fF/µm² (3.40 pF in 2,990 µm²). The test against the budget line belongs to the sizing study (``plan:study:sizing``).
+   * - R11
+     - Series ``trrandom`` sources stopped the transient with "Timestep too small" where a step met a clock edge, and ``trnoise`` does not repeat with the seed.
+     - minor
+     - Noise enters as current sources at the nodes, with steps offset from the clock edges, and the 1/f part is ``trrandom`` shaped by an RC ladder.
+     - Not built yet. The noise sources (``plan:study:noise_sources``) are covered by the row ``noise_sizing`` and by a test that runs the noise deck twice and requires identical figures.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification, without simulation, raised these cases. Both hold for the plan as written, and both concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No binding row sees circuit distortion. ``peak_sndr`` comes from a linear filter with an ideal DAC, ``tran_vy_error`` allows 20 %, ``tran_psd_gap`` starts above the band, and the long record gates nothing. ``vx`` moves about 10 mV per clock against an input pair whose I/gm is about 60 mV, so an HD3 near −60 dBc at full scale cannot be ruled out, and SNDR would then fall below 74 dB while every binding row passes.
+     - major
+     - The ``modulator`` bench puts the OTA's large-signal curve (a DC sweep of the extracted OTA) and the DAC's edge errors (a transient of the extracted DAC into R_DAC), both at the row's corner, into the behavioural loop before any figure is computed.
+     - Not built yet. The ``modulator`` bench and the behavioural loop (``plan:study:behavioural_loop``, whose pending row names this rule) carry it, with the rows ``peak_sndr`` and ``dr``.
+   * - S2
+     - The SR latch drives the DAC directly, so the StrongARM delay τ·ln(1/\|vy\|) moves every DAC edge. One period moves ``vy`` by about 4 mV, so many decisions start from a millivolt or less and the delay spreads by about τ rms. For τ = 100 ps at a slow corner, each transition carries 2 × 100 ps / 48.8 ns = 0.4 % of a period's charge, which, white over OSR 512 with transitions in half the periods, limits SNR to about 75 dB at full scale against the 80 dB DR row. The behavioural loop uses ideal edges and would not see it.
+     - major
+     - A flip-flop retimes the decision between the SR latch and the DAC, clocked by ``clockgen`` a fixed few nanoseconds after the comparator. That delay enters H_DAC and the behavioural loop as excess loop delay.
+     - Not built yet. The ``comparator`` and ``clockgen`` blocks (``plan:block:comparator``, ``plan:block:clockgen``, whose pending rows name this rule) carry it, with the row ``dr``.

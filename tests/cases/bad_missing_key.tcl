@@ -1,0 +1,4 @@
+# No unit size
+primitive mim_array
+capacitors {ca cb}
+pattern {AB BA}

@@ -1,0 +1,4 @@
+# No primitive named
+unit 5
+capacitors {ca cb}
+pattern {AB BA}

@@ -1,0 +1,6 @@
+# Capacitor A sits left of capacitor B, 1.1 unit pitches off the centre
+primitive mim_array
+unit 5
+dummy 2
+capacitors {ca cb}
+pattern {AABB}

@@ -1,0 +1,50 @@
+# Builds in Magic, good and bad
+
+set ::scratch_build [file join $::root build test-build]
+file delete -force $::scratch_build
+file mkdir $::scratch_build
+
+test build-1 "mim_small builds, and its area is the hand calculation" {
+    lassign [run_magic $::scratch_build sky130A [file join $::root cells mim_small.tcl]] status lines
+    puts "  [join $lines "\n  "]"
+    # Columns: two 5 um units 1.48 um apart, dummies of 2 um 1.48 um out,
+    # buses 1.34 um further at a 0.7 um pitch, 0.67 um of halo, so
+    # 23.32 + 1.34 = 24.66 um, snapped up to 54 x 0.46 = 24.84 um.
+    # Rows: two units with three 2.04 um channels, dummy rows of 2 um and
+    # their 0.55 um tabs, so 21.22 + 1.34 = 22.56 um, snapped to 67 x 0.34 = 22.78 um.
+    list $status [llength [files_of $::scratch_build mim_small]] $lines [format %.4f [expr {24.84 * 22.78}]]
+} {0 4 {{bamres: built mim_small width_um 24.84 height_um 22.78 area_um2 565.8552}} 565.8552}
+
+test build-2 "a failed rebuild removes the cell's earlier files" {
+    set before [llength [files_of $::scratch_build mim_small]]
+    lassign [run_magic $::scratch_build nokit [file join $::root cells mim_small.tcl]] status lines
+    list $before $status $lines [files_of $::scratch_build mim_small]
+} {4 1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}
+
+# Each bad case must give one error line, exit 1 and leave no file
+foreach {name expected} {
+    bad_missing_key {bamres: bad_missing_key: missing key 'unit'}
+    bad_not_numeric {bamres: bad_not_numeric: unit = 'five' is not a number}
+    bad_off_grid {bamres: bad_off_grid: unit = 5.0025 um is off the 0.005 um manufacturing grid}
+    bad_unknown_primitive {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array)}
+    bad_off_centre {bamres: bad_off_centre: the centroid of ca lies 1.05 unit pitches from the array centre (at most 1)}
+} {
+    test build-$name "the case $name fails with one clear line and no files" {
+        set path [file join $::cases $name.tcl]
+        lassign [run_magic $::scratch_build sky130A $path] status lines
+        list $status $lines [files_of $::scratch_build $name]
+    } [list 1 [list $expected] {}]
+}
+
+test build-garbled "a garbled parameter file fails with one clear line and no files" {
+    set path [file join $::cases bad_garbled.tcl]
+    lassign [run_magic $::scratch_build sky130A $path] status lines
+    list $status $lines [files_of $::scratch_build bad_garbled]
+} [list 1 [list "bamres: [file join $::cases bad_garbled.tcl]: the file is not a Tcl dictionary of keys and values"] {}]
+
+test build-nokit "the kit nokit fails with one clear line and no files" {
+    lassign [run_magic $::scratch_build nokit [file join $::root cells mim_c3.tcl]] status lines
+    list $status $lines [files_of $::scratch_build mim_c3]
+} {1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}
+
+file delete -force $::scratch_build
