@@ -18,7 +18,7 @@ AREAS := $(CELLS:%=$(BUILD)/area/%.area)
 APT_PACKAGES := patch rsync tcllib
 VENV := $(BUILD)/venv
 
-.PHONY: all deps layouts test check signoff areas pending lock clean
+.PHONY: all deps cells layouts test check signoff areas pending lock clean
 
 all: deps layouts
 
@@ -45,7 +45,9 @@ $(VENV)/.installed: requirements.txt
 	@touch $@
 
 # Build every cell of cells/
-layouts: $(AREAS)
+cells: $(AREAS)
+
+layouts: cells
 	@cat $(AREAS) | awk '{printf "area: %-12s %8s x %-8s um  %12s um2\n", $$1, $$3, $$5, $$7}'
 
 $(BUILD)/area/%.area: cells/%.tcl $(BAMRES)
@@ -60,14 +62,14 @@ $(BUILD):
 	@mkdir -p $@
 
 # Unit tests
-test: layouts
+test: cells
 	@tclsh tests/run.tcl
 
 # Sign-off, and the build's areas against the sign-off report
-signoff: layouts
+signoff: cells
 	@$(SIGNOFF) run signoff/bamres.toml
 
-areas: 
+areas:
 	@tclsh checks/area_report.tcl $(BUILD)/signoff/bamres/report.json $(AREAS)
 
 pending:

@@ -65,16 +65,16 @@ proc bamres::centroid::centroids {units count} {
 }
 
 # Distance of each centroid from the array centre, in unit pitches. A
-# capacitor further than one pitch away is rejected.
-proc bamres::centroid::check {cell names units centre pitch_x pitch_y} {
+# capacitor further away than the tolerance is rejected.
+proc bamres::centroid::check {cell names units centre pitch_x pitch_y {tolerance 0.01}} {
     lassign $centre cx cy
     set offsets {}
     foreach name $names point [centroids $units [llength $names]] {
         lassign $point x y
         set offset [expr {hypot(($x - $cx) / $pitch_x, ($y - $cy) / $pitch_y)}]
-        if {$offset > 1.0 + 1e-9} {
-            bamres::fail [format "%s: the centroid of %s lies %.2f unit pitches from the array centre (at most 1)" \
-                    $cell $name $offset]
+        if {$offset > $tolerance + 1e-9} {
+            bamres::fail [format "%s: the centroid of %s lies %.3f unit pitches from the array centre (at most %s)" \
+                    $cell $name $offset $tolerance]
         }
         lappend offsets $offset
     }

@@ -31,8 +31,14 @@ namespace eval bamres::mim_array {
     variable unit_min 2000
     variable unit_max 30000
     variable dummy_min 2000
+    # Centroid tolerance in unit pitches. A symmetric pattern lands on the
+    # centre exactly. Up to one pitch is allowed where the unit counts make a
+    # common centroid impossible, as in a binary-weighted bank.
+    variable tolerance 0.01
+    variable tolerance_max 1.0
+
     variable model sky130_fd_pr__cap_mim_m3_1
-    variable keys {primitive unit dummy capacitors pattern}
+    variable keys {primitive unit dummy capacitors pattern tolerance}
 }
 
 proc bamres::mim_array::plan {cell params} {
@@ -50,6 +56,8 @@ proc bamres::mim_array::plan {cell params} {
     variable unit_min
     variable unit_max
     variable dummy_min
+    variable tolerance
+    variable tolerance_max
     variable model
     variable keys
 
@@ -59,6 +67,13 @@ proc bamres::mim_array::plan {cell params} {
     set dummy $unit
     if {[dict exists $params dummy]} {
         set dummy [bamres::length $cell dummy [dict get $params dummy] $dummy_min $unit_max]
+    }
+    set limit $tolerance
+    if {[dict exists $params tolerance]} {
+        set limit [dict get $params tolerance]
+        if {![string is double -strict $limit] || $limit < 0 || $limit > $tolerance_max} {
+            bamres::fail "$cell: tolerance = '$limit' must be a number of unit pitches from 0 to $tolerance_max"
+        }
     }
     set names [bamres::require $cell $params capacitors]
     if {[llength $names] < 2 || [llength $names] > 4} {
@@ -164,7 +179,7 @@ proc bamres::mim_array::plan {cell params} {
     set centre [list [expr {([lindex $xs 0] + [lindex $xs end] + $unit) / 2.0}] \
             [expr {([lindex $ys 0] + [lindex $ys end] + $unit) / 2.0}]]
     set offsets [bamres::centroid::check $cell $names $units $centre \
-            [expr {$unit + $same_gap}] [expr {$unit + $row_gap}]]
+            [expr {$unit + $same_gap}] [expr {$unit + $row_gap}] $limit]
 
     # Place buses, top plates on the left and bottom plates on the right
     set count [llength $names]

@@ -95,5 +95,36 @@ A second reading of the plan and the specification, without simulation, raised t
    * - S2
      - The SR latch drives the DAC directly, so the StrongARM delay τ·ln(1/\|vy\|) moves every DAC edge. One period moves ``vy`` by about 4 mV, so many decisions start from a millivolt or less and the delay spreads by about τ rms. For τ = 100 ps at a slow corner, each transition carries 2 × 100 ps / 48.8 ns = 0.4 % of a period's charge, which, white over OSR 512 with transitions in half the periods, limits SNR to about 75 dB at full scale against the 80 dB DR row. The behavioural loop uses ideal edges and would not see it.
      - major
-     - A flip-flop retimes the decision between the SR latch and the DAC, clocked by ``clockgen`` a fixed few nanoseconds after the comparator. That delay enters H_DAC and the behavioural loop as excess loop delay.
+     - Flip-flops retime the decision between the SR latch and the DAC, clocked by ``clockgen`` a fixed few nanoseconds after the comparator, one flip-flop of the same cell for each DAC side (see C1). That delay enters H_DAC and the behavioural loop as excess loop delay.
      - Not built yet. The ``comparator`` and ``clockgen`` blocks (``plan:block:comparator``, ``plan:block:clockgen``, whose pending rows name this rule) carry it, with the row ``dr``.
+
+Review of the changes
+---------------------
+
+The fixes of S1 and S2 change the architecture, and so does the MIM array as it was built. These changes went to one reviewer who had no part in them, with only the requirements and a description of the changes:
+
+- The ``modulator`` bench puts the OTA's large-signal curve and the DAC's edge errors into the behavioural loop (S1).
+- A flip-flop retimes the decision before the DAC, and its fixed delay enters H_DAC (S2).
+- ``mim_array`` shares bottom plates along runs of a row, connects the first capacitor of a row in the channel above and the second in the channel below (at most two in a row), contacts each top plate along a band 0.8 µm wide, places 2 µm dummy units on one ring-shaped plate tied to the port ``dum``, keeps 0.67 µm from its outline, and checks each centroid against the array centre. C1 is built as two anti-parallel halves.
+
+The review worked its cases in ngspice 45 and a behavioural model of the half circuit of its own, and from the kit's files. It found the two faults below and found the rest of the changes sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - One ``sky130_fd_sc_hd__dfxbp_1`` drives the two DAC sides from Q and Q_N, each through an ``inv_1`` into 200 kΩ. Q_N comes one inverter after Q inside the cell, so the charge-equivalent delay of the differential DAC current differs between up and down transitions by 15.0 ps at tt 27 °C and 18.8 ps at ss −40 °C (ngspice transients in the review). In the review's loop model a 19 ps difference gives HD2 of −77.5 dBc at −2 dBFS, which would take a design that the bench shows at 74.0 dB peak SNDR to 72.4 dB. An edge transient of the DAC alone would not see it.
+     - major
+     - Each DAC side gets its own flip-flop of the same cell, fed from the two outputs of the SR latch. The review's transient of two ``dfxbp_1`` cells gave a difference of 0.0 ps at tt 27 °C, ss −40 °C and ss 125 °C. The edge transient of the ``modulator`` bench starts at the clock pin of the flip-flops, so that the retiming path is part of it.
+     - Not built yet. The ``dac`` and ``clockgen`` blocks (``plan:block:dac``, ``plan:block:clockgen``, whose pending rows name this rule) carry it, with the edge transient of the ``modulator`` bench (``plan:study:behavioural_loop``) and the rows ``dr`` and ``peak_sndr``.
+   * - C2
+     - The centroid rule as first built allowed each centroid up to one unit pitch from the array centre, so arrays that are not common centroid passed: AB/AB of 5 µm units (centroid 3.24 µm off), AA/BB (3.52 µm), and a C3 array AAAA/BBBB of 14.43 µm units (8.23 µm).
+     - minor
+     - Fixed. The centroids must lie on the centre within a tolerance of 0.01 unit pitch, which a symmetric pattern meets exactly. The key ``tolerance`` may raise it to one pitch at most, only for a cell whose unit counts make a common centroid impossible.
+     - Unit tests ``centroid-13`` (AB/AB, AA/BB, AAAA/BBBB and ABAB/ABAB rejected, ABBA/BAAB accepted), ``centroid-4`` (a centroid at the tolerance passes and one just past fails, at 0.01 and at 1 pitch) and ``centroid-14`` (a tolerance above one pitch is refused).

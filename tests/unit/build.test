@@ -4,7 +4,7 @@ set ::scratch_build [file join $::root build test-build]
 file delete -force $::scratch_build
 file mkdir $::scratch_build
 
-test build-1 "mim_small builds, and its area is the hand calculation" {
+test build-1 "mim_small builds, and its area is the one worked out from the rules" {
     lassign [run_magic $::scratch_build sky130A [file join $::root cells mim_small.tcl]] status lines
     puts "  [join $lines "\n  "]"
     # Columns: two 5 um units 1.48 um apart, dummies of 2 um 1.48 um out,
@@ -27,7 +27,7 @@ foreach {name expected} {
     bad_not_numeric {bamres: bad_not_numeric: unit = 'five' is not a number}
     bad_off_grid {bamres: bad_off_grid: unit = 5.0025 um is off the 0.005 um manufacturing grid}
     bad_unknown_primitive {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array)}
-    bad_off_centre {bamres: bad_off_centre: the centroid of ca lies 1.05 unit pitches from the array centre (at most 1)}
+    bad_off_centre {bamres: bad_off_centre: the centroid of ca lies 1.055 unit pitches from the array centre (at most 0.01)}
 } {
     test build-$name "the case $name fails with one clear line and no files" {
         set path [file join $::cases $name.tcl]

@@ -48,12 +48,12 @@ proc netlist_capacitance {plan net} {
     return [format %.1f $total]
 }
 
-test netlist-5 "C3,D is 1.70 pF on each side, by hand from the model" {
+test netlist-5 "C3,D is 1.70 pF on each side, from the model's area formula" {
     set plan [bamres::plan mim_c3 [bamres::read_params [file join $::root cells mim_c3.tcl]]]
     list [netlist_capacitance $plan c3p_top] [netlist_capacitance $plan c3n_top] [format %.1f [expr {2 * 2.0 * 20.61 * 20.61}]]
 } {1699.1 1699.1 1699.1}
 
-test netlist-6 "C1 is 21.1 pF in two halves, by hand from the model" {
+test netlist-6 "C1 is 21.1 pF in two halves, from the model's area formula" {
     set plan [bamres::plan mim_c1 [bamres::read_params [file join $::root cells mim_c1.tcl]]]
     list [netlist_capacitance $plan c1a_top] [netlist_capacitance $plan c1b_top] [format %.1f [expr {6 * 2.0 * 29.65 * 29.65}]]
 } {10549.5 10549.5 10549.5}

@@ -29,7 +29,7 @@ test params-6 "a missing key is refused" {
 
 test params-7 "an unknown key is refused" {
     error_of {bamres::plan t {primitive mim_array unit 5 capacitors {a b} pattern {AB BA} colour red}}
-} {bamres: t: unknown key 'colour' (allowed: primitive, unit, dummy, capacitors, pattern)}
+} {bamres: t: unknown key 'colour' (allowed: primitive, unit, dummy, capacitors, pattern, tolerance)}
 
 test params-8 "the kit nokit is refused" {
     error_of {bamres::check_kit nokit}

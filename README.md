@@ -46,6 +46,7 @@ From Tcl inside Magic, `package require bamres` loads the library. `bamres::make
 | `dummy` | width of the dummy units, at least 2 µm (the unit size when left out) |
 | `capacitors` | names of the capacitors, two to four |
 | `pattern` | one string of letters for each row, top row first, where `A` is the first capacitor, `B` the second and so on |
+| `tolerance` | how far a centroid may lie from the centre of the array, in unit pitches, 0.01 when left out and at most 1 |
 
 | Port | Layer | Description |
 |---|---|---|
@@ -57,7 +58,9 @@ Units of one capacitor that sit side by side in a row share one bottom plate 0.8
 
 Each row connects its first capacitor in the routing channel above it and its second capacitor in the channel below, so a row can hold at most two capacitors. The top plate is contacted along a band 0.8 µm wide on the side that faces the channel. A full-area contact would put metal4 over the whole plate, which Magic's extraction counts as capacitance to the bottom plate even though the top plate shields it.
 
-The centroid of every capacitor, taken over the centres of its units, must lie within one unit pitch of the centre of the array. The pitch is the unit plus 0.84 µm across the rows and the unit plus 2.04 µm along the columns. A pattern that misses this is rejected.
+The centroid of every capacitor, taken over the centres of its units, must lie on the centre of the array within `tolerance`. The pitch is the unit plus 0.84 µm across the rows and the unit plus 2.04 µm along the columns. A symmetric pattern lands on the centre exactly, so the default of 0.01 pitch rejects a side-by-side pattern such as AB/AB or AA/BB. Raise `tolerance`, to one pitch at most, only where the unit counts make a common centroid impossible, as in a binary-weighted bank.
+
+The dummy ring stands 1.48 µm from the active units at the sides and one routing channel (2.04 µm) above and below them.
 
 ### Cells of this release
 
