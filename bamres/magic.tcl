@@ -14,17 +14,17 @@ proc bamres::draw {plan} {
 
     # Paint metals before contacts, so that no contact is painted over
     set order {metal2 metal3 mimcap metal4 mimcc via2 via3}
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] ni $order} {
+            bamres::fail "$cell: layer '[lindex $shape 0]' has no paint order"
+        }
+    }
     foreach layer $order {
         foreach shape [dict get $plan shapes] {
             lassign $shape kind x0 y0 x1 y1
             if {$kind ne $layer} continue
             box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
             paint $kind
-        }
-    }
-    foreach shape [dict get $plan shapes] {
-        if {[lindex $shape 0] ni $order} {
-            bamres::fail "$cell: layer '[lindex $shape 0]' has no paint order"
         }
     }
 
@@ -42,16 +42,20 @@ proc bamres::draw {plan} {
     return $cell
 }
 
+proc bamres::outputs {cell build} {
+    set paths {}
+    foreach kind {mag gds spice area} {
+        lappend paths [file join $build $kind $cell.$kind]
+    }
+    return $paths
+}
+
 # Draw one cell from its parameters and write its layout, netlist and area
 # report into the build folder. The outputs are written to a scratch folder
 # and moved into place only when all of them exist, so a failed call leaves no
 # file of that cell behind. Returns the bounding box, area and ports.
 proc bamres::make_cell {cell params build {source {}}} {
-    set outputs [list \
-            [file join $build mag $cell.mag] \
-            [file join $build gds $cell.gds] \
-            [file join $build spice $cell.spice] \
-            [file join $build area $cell.area]]
+    set outputs [outputs $cell $build]
     foreach output $outputs {
         file delete -force $output
     }
@@ -111,8 +115,8 @@ proc bamres::make_cell {cell params build {source {}}} {
 # Build one cell from its parameter file
 proc bamres::build {path build {kit sky130A}} {
     set cell [cell_name $path]
-    foreach kind {mag gds spice area} {
-        file delete -force [file join $build $kind $cell.$kind]
+    foreach output [outputs $cell $build] {
+        file delete -force $output
     }
     check_kit $kit
     if {[tech name] ne $kit} {

@@ -2,7 +2,14 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $root
-package require bamres
+if {[catch {package require bamres} message]} {
+    puts stderr "bamres: cannot load the library: $message"
+    exit 1
+}
+if {![info exists env(BAMRES_CELLS)] || [llength $env(BAMRES_CELLS)] == 0} {
+    puts stderr "bamres: BAMRES_CELLS names no parameter file"
+    exit 1
+}
 
 set kit sky130A
 if {[info exists env(BAMRES_KIT)]} {set kit $env(BAMRES_KIT)}

@@ -47,4 +47,8 @@ test build-nokit "the kit nokit fails with one clear line and no files" {
     list $status $lines [files_of $::scratch_build mim_c3]
 } {1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}
 
+test build-nocells "a build that names no parameter file fails" {
+    run_magic $::scratch_build sky130A
+} {1 {{bamres: BAMRES_CELLS names no parameter file}}}
+
 file delete -force $::scratch_build
