@@ -18,7 +18,7 @@ AREAS := $(CELLS:%=$(BUILD)/area/%.area)
 APT_PACKAGES := patch rsync tcllib
 VENV := $(BUILD)/venv
 
-.PHONY: all deps cells layouts test check signoff areas pending lock clean
+.PHONY: all deps views layouts test check signoff areas pending lock clean
 
 all: deps layouts
 
@@ -45,9 +45,9 @@ $(VENV)/.installed: requirements.txt
 	@touch $@
 
 # Build every cell of cells/
-cells: $(AREAS)
+views: $(AREAS)
 
-layouts: cells
+layouts: views
 	@cat $(AREAS) | awk '{printf "area: %-12s %8s x %-8s um  %12s um2\n", $$1, $$3, $$5, $$7}'
 
 $(BUILD)/area/%.area: cells/%.tcl $(BAMRES)
@@ -62,11 +62,11 @@ $(BUILD):
 	@mkdir -p $@
 
 # Unit tests
-test: cells
+test: views
 	@tclsh tests/run.tcl
 
 # Sign-off, and the build's areas against the sign-off report
-signoff: cells
+signoff: views
 	@$(SIGNOFF) run signoff/bamres.toml
 
 areas:

@@ -66,7 +66,7 @@ proc bamres::centroid::centroids {units count} {
 
 # Distance of each centroid from the array centre, in unit pitches. A
 # capacitor further away than the tolerance is rejected.
-proc bamres::centroid::check {cell names units centre pitch_x pitch_y {tolerance 0.01}} {
+proc bamres::centroid::check {cell names units centre pitch_x pitch_y tolerance} {
     lassign $centre cx cy
     set offsets {}
     foreach name $names point [centroids $units [llength $names]] {

@@ -115,6 +115,9 @@ proc bamres::make_cell {cell params build {source {}}} {
 # Build one cell from its parameter file
 proc bamres::build {path build {kit sky130A}} {
     set cell [cell_name $path]
+
+    # Remove an earlier build here too, because the kit or the file can fail
+    # before make_cell is reached
     foreach output [outputs $cell $build] {
         file delete -force $output
     }

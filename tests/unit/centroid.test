@@ -29,8 +29,8 @@ test centroid-4 "a centroid exactly at the tolerance passes and one just past fa
     set past {{0 11.0 0.0} {1 0.0 0.0}}
     set far {{0 1000.0 0.0} {1 0.0 0.0}}
     set beyond {{0 1010.0 0.0} {1 0.0 0.0}}
-    list [bamres::centroid::check t {a b} $on {0.0 0.0} 1000.0 500.0] \
-        [error_of {bamres::centroid::check t {a b} $past {0.0 0.0} 1000.0 500.0}] \
+    list [bamres::centroid::check t {a b} $on {0.0 0.0} 1000.0 500.0 0.01] \
+        [error_of {bamres::centroid::check t {a b} $past {0.0 0.0} 1000.0 500.0 0.01}] \
         [bamres::centroid::check t {a b} $far {0.0 0.0} 1000.0 500.0 1.0] \
         [error_of {bamres::centroid::check t {a b} $beyond {0.0 0.0} 1000.0 500.0 1.0}]
 } {{0.01 0.0} {bamres: t: the centroid of a lies 0.011 unit pitches from the array centre (at most 0.01)} {1.0 0.0} {bamres: t: the centroid of a lies 1.010 unit pitches from the array centre (at most 1.0)}}
@@ -38,8 +38,8 @@ test centroid-4 "a centroid exactly at the tolerance passes and one just past fa
 test centroid-5 "the capacitor that is off is named, in either order" {
     set a_off {{0 0.0 600.0} {1 0.0 0.0}}
     set b_off {{0 0.0 0.0} {1 0.0 600.0}}
-    list [error_of {bamres::centroid::check t {a b} $a_off {0.0 0.0} 1000.0 500.0}] \
-        [error_of {bamres::centroid::check t {a b} $b_off {0.0 0.0} 1000.0 500.0}]
+    list [error_of {bamres::centroid::check t {a b} $a_off {0.0 0.0} 1000.0 500.0 0.01}] \
+        [error_of {bamres::centroid::check t {a b} $b_off {0.0 0.0} 1000.0 500.0 0.01}]
 } {{bamres: t: the centroid of a lies 1.200 unit pitches from the array centre (at most 0.01)} {bamres: t: the centroid of b lies 1.200 unit pitches from the array centre (at most 0.01)}}
 
 test centroid-6 "the pattern is read top row first" {
