@@ -10,7 +10,7 @@ namespace eval bamres {
     variable grid_y 340
     variable mfg_grid 5
     variable kits {sky130A}
-    variable primitives {mim_array}
+    variable primitives {mim_array res_array res_trim cap_trim}
     variable kit_checked {}
 }
 
@@ -187,22 +187,31 @@ proc bamres::plan {cell params} {
 }
 
 # Move a finished plan so that its outline starts at the origin and lies on the
-# grid, with a halo that keeps abutted cells apart.
-proc bamres::place {plan halo} {
+# grid, with a halo that keeps abutted cells apart. Layers named in keepouts
+# keep their own, larger distance from the outline.
+proc bamres::place {plan halo {keepouts {}}} {
     variable grid_x
     variable grid_y
     lassign [dict get $plan extent] x0 y0 x1 y1
-    set width [snap_up [expr {$x1 - $x0 + 2 * $halo}] $grid_x]
-    set height [snap_up [expr {$y1 - $y0 + 2 * $halo}] $grid_y]
-    set dx [expr {[snap_down [expr {($width - ($x1 - $x0)) / 2}] 5] - $x0}]
-    set dy [expr {[snap_down [expr {($height - ($y1 - $y0)) / 2}] 5] - $y0}]
-
-    set shapes {}
+    set left $halo
+    set right $halo
+    set bottom $halo
+    set top $halo
     foreach shape [dict get $plan shapes] {
         lassign $shape layer a b c d
-        lappend shapes [list $layer [expr {$a + $dx}] [expr {$b + $dy}] \
-                [expr {$c + $dx}] [expr {$d + $dy}]]
+        if {![dict exists $keepouts $layer]} continue
+        set keep [dict get $keepouts $layer]
+        set left [expr {max($left, $keep - ($a - $x0))}]
+        set bottom [expr {max($bottom, $keep - ($b - $y0))}]
+        set right [expr {max($right, $keep - ($x1 - $c))}]
+        set top [expr {max($top, $keep - ($y1 - $d))}]
     }
+    set width [snap_up [expr {$x1 - $x0 + $left + $right}] $grid_x]
+    set height [snap_up [expr {$y1 - $y0 + $bottom + $top}] $grid_y]
+    set dx [expr {[snap_down [expr {$left + ($width - ($x1 - $x0) - $left - $right) / 2}] 5] - $x0}]
+    set dy [expr {[snap_down [expr {$bottom + ($height - ($y1 - $y0) - $bottom - $top) / 2}] 5] - $y0}]
+
+    dict set plan shapes [shift [dict get $plan shapes] $dx $dy]
     set labels {}
     foreach label [dict get $plan labels] {
         lassign $label text layer a b c d
@@ -211,10 +220,9 @@ proc bamres::place {plan halo} {
     }
     set units {}
     foreach unit [dict get $plan units] {
-        lassign $unit capacitor x y
-        lappend units [list $capacitor [expr {$x + $dx}] [expr {$y + $dy}]]
+        lassign $unit index x y
+        lappend units [list $index [expr {$x + $dx}] [expr {$y + $dy}]]
     }
-    dict set plan shapes $shapes
     dict set plan labels $labels
     dict set plan units $units
     dict set plan bbox [list 0 0 $width $height]
@@ -222,6 +230,39 @@ proc bamres::place {plan halo} {
     return $plan
 }
 
+# Move a list of shapes
+proc bamres::shift {shapes dx dy} {
+    set moved {}
+    foreach shape $shapes {
+        lassign $shape layer a b c d
+        lappend moved [list $layer [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    }
+    return $moved
+}
+
+# Bounding box of a list of shapes
+proc bamres::extent {shapes} {
+    set x0 {}
+    foreach shape $shapes {
+        lassign $shape layer a b c d
+        if {$x0 eq ""} {
+            lassign [list $a $b $c $d] x0 y0 x1 y1
+        } else {
+            set x0 [expr {min($x0, $a)}]
+            set y0 [expr {min($y0, $b)}]
+            set x1 [expr {max($x1, $c)}]
+            set y1 [expr {max($y1, $d)}]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
 source [file join [file dirname [info script]] centroid.tcl]
 source [file join [file dirname [info script]] mim_array.tcl]
+source [file join [file dirname [info script]] devices.tcl]
+source [file join [file dirname [info script]] resistor.tcl]
+source [file join [file dirname [info script]] switch.tcl]
+source [file join [file dirname [info script]] res_array.tcl]
+source [file join [file dirname [info script]] res_trim.tcl]
+source [file join [file dirname [info script]] cap_trim.tcl]
 source [file join [file dirname [info script]] magic.tcl]

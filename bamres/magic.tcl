@@ -12,8 +12,11 @@ proc bamres::draw {plan} {
     snap internal
     box values 0 0 0 0
 
-    # Paint metals before contacts, so that no contact is painted over
-    set order {metal2 metal3 mimcap metal4 mimcc via2 via3}
+    # Paint wells before diffusion, because n-well painted over a diffusion
+    # turns it into the other type, and contacts last, so that none is
+    # painted over
+    set order {dnwell nwell pwell rpw ndiff pdiff psd nsd poly xres locali metal1 metal2
+        metal3 mimcap metal4 ndc pdc psc nsc pc xpc mcon via1 via2 mimcc via3}
     foreach shape [dict get $plan shapes] {
         if {[lindex $shape 0] ni $order} {
             bamres::fail "$cell: layer '[lindex $shape 0]' has no paint order"

@@ -42,6 +42,12 @@ namespace eval bamres::mim_array {
 }
 
 proc bamres::mim_array::plan {cell params} {
+    variable halo
+    return [bamres::place [layout $cell $params] $halo]
+}
+
+# Draw the array without placing it, and give the positions of its buses
+proc bamres::mim_array::layout {cell params} {
     variable same_gap
     variable surround
     variable apart
@@ -52,7 +58,6 @@ proc bamres::mim_array::plan {cell params} {
     variable tab_reach
     variable bus_width
     variable bus_pitch
-    variable halo
     variable unit_min
     variable unit_max
     variable dummy_min
@@ -297,8 +302,10 @@ proc bamres::mim_array::plan {cell params} {
     set plan [dict create cell $cell primitive mim_array shapes $shapes labels $labels \
             ports $ports devices $devices units $units extent $extent \
             counts [bamres::centroid::counts $rows $count] offsets $offsets \
-            dummies $ndummy unit_nm $unit]
-    return [bamres::place $plan $halo]
+            dummies $ndummy unit_nm $unit left_bus $left_bus right_bus $right_bus \
+            bus_bottom $bus_bottom bus_width $bus_width inside [list 0 $right1] \
+            corner_tab [bamres::snap_down [expr {$dummy / 2}] 5]]
+    return $plan
 }
 
 # Top-plate contact band of a unit along one side, with its metal4

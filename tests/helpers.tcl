@@ -45,3 +45,65 @@ proc files_of {build cell} {
     }
     return $found
 }
+
+# Run an ngspice deck in a folder of its own, with one thread, and return
+# its output. A deck that ngspice cannot run is an error.
+proc run_ngspice {name deck} {
+    set dir [file join $::root build test-ngspice $name]
+    file delete -force $dir
+    file mkdir $dir
+    set channel [open [file join $dir deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    if {$failed || [regexp -line {^Error|[Ee]rror:} $output]} {
+        error "ngspice $name failed:\n$output"
+    }
+    return $output
+}
+
+# Values printed as "name = number" by ngspice, as a dictionary
+proc ngspice_values {output} {
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Deck header with the kit's combined library at one corner and 27 C
+proc deck_header {title {corner tt}} {
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return "* $title\n.lib $lib $corner\n.temp 27\n"
+}
+
+# Test whose case is listed as a known miss in signoff/pending (miss:NAME)
+# passes while it fails as listed, and fails once it passes, so that its
+# row is dropped. An unlisted case is an ordinary test.
+proc miss_test {name description body expected} {
+    set listed [expr {"miss:$name" in $::listed_misses}]
+    set status [catch {uplevel 1 $body} result]
+    set met [expr {!$status && $result eq $expected}]
+    if {$listed && !$met} {
+        puts "  listed miss $name: got {$result}, wanted {$expected}"
+    }
+    test $name $description {
+        list $listed $met
+    } [expr {$listed ? {1 0} : {0 1}}]
+}
+
+# Keys of the miss rows of signoff/pending
+set ::listed_misses {}
+apply {{} {
+    set channel [open [file join $::root signoff pending] r]
+    foreach line [split [read $channel] \n] {
+        set key [lindex [split [string trim $line]] 0]
+        if {[string match miss:* $key]} {lappend ::listed_misses $key}
+    }
+    close $channel
+}}

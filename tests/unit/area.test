@@ -20,8 +20,8 @@ test area-1 "each built area is the width times height of its GDS, read by KLayo
             lappend bad $cell
         }
     }
-    list [llength $areas] $bad
-} {3 {}}
+    list [expr {[llength $areas] == [llength [glob -directory [file join $::root cells] *.tcl]]}] $bad
+} {1 {}}
 
 proc area_check {report args} {
     set paths {}

@@ -26,8 +26,11 @@ foreach {name expected} {
     bad_missing_key {bamres: bad_missing_key: missing key 'unit'}
     bad_not_numeric {bamres: bad_not_numeric: unit = 'five' is not a number}
     bad_off_grid {bamres: bad_off_grid: unit = 5.0025 um is off the 0.005 um manufacturing grid}
-    bad_unknown_primitive {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array)}
+    bad_unknown_primitive {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array, res_array, res_trim, cap_trim)}
     bad_off_centre {bamres: bad_off_centre: the centroid of ca lies 1.055 unit pitches from the array centre (at most 0.01)}
+    bad_zero_bits {bamres: bad_zero_bits: bits = '0' must be a whole number from 1 to 6}
+    bad_short_unit {bamres: bad_short_unit: a unit of 12000 ohm gives legs 0.465 um long, below the kit's minimum of 0.5 um}
+    bad_resistor_type {bamres: bad_resistor_type: unknown resistor type 'res_high_po' (known: res_xhigh_po, res_iso_pw)}
 } {
     test build-$name "the case $name fails with one clear line and no files" {
         set path [file join $::cases $name.tcl]
@@ -42,10 +45,24 @@ test build-garbled "a garbled parameter file fails with one clear line and no fi
     list $status $lines [files_of $::scratch_build bad_garbled]
 } [list 1 [list "bamres: [file join $::cases bad_garbled.tcl]: the file is not a Tcl dictionary of keys and values"] {}]
 
-test build-nokit "the kit nokit fails with one clear line and no files" {
-    lassign [run_magic $::scratch_build nokit [file join $::root cells mim_c3.tcl]] status lines
-    list $status $lines [files_of $::scratch_build mim_c3]
-} {1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}
+test build-nokit "the kit nokit fails with one clear line and no files, for every primitive" {
+    set results {}
+    foreach cell {mim_c3 res_in_dac res_trim_small cap_trim_gnd} {
+        lassign [run_magic $::scratch_build nokit [file join $::root cells $cell.tcl]] status lines
+        lappend results [list $status $lines [files_of $::scratch_build $cell]]
+    }
+    lsort -unique $results
+} {{1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}}
+
+test build-3 "every new primitive builds a cell into its four files" {
+    set results {}
+    foreach cell {res_in_dac res_trim_small cap_trim_gnd} {
+        lassign [run_magic $::scratch_build sky130A [file join $::root cells $cell.tcl]] status lines
+        set built [llength [files_of $::scratch_build $cell]]
+        lappend results [list $status $built]
+    }
+    set results
+} {{0 4} {0 4} {0 4}}
 
 test build-nocells "a build that names no parameter file fails" {
     run_magic $::scratch_build sky130A

@@ -56,3 +56,20 @@ test grid-9 "every shape keeps the halo from the outline" {
     }
     set close
 } {}
+
+test grid-10 "deep n-well keeps 3.83 um from the outline" {
+    set close {}
+    foreach path [lsort [glob -directory [file join $::root cells] *.tcl]] {
+        set cell [bamres::cell_name $path]
+        set plan [bamres::plan $cell [bamres::read_params $path]]
+        lassign [dict get $plan bbox] bx0 by0 bx1 by1
+        foreach shape [dict get $plan shapes] {
+            lassign $shape layer x0 y0 x1 y1
+            if {$layer ne "dnwell"} continue
+            if {$x0 - $bx0 < 3830 || $y0 - $by0 < 3830 || $bx1 - $x1 < 3830 || $by1 - $y1 < 3830} {
+                lappend close $cell
+            }
+        }
+    }
+    set close
+} {}

@@ -1,0 +1,130 @@
+# Resistor values from the kit's cards
+
+namespace eval bamres::resistor {
+    # Values are at the typical corner and 27 C, as the kit's combined
+    # library gives them at zero bias. Lengths are the model's l in nm.
+
+    variable types {res_xhigh_po res_iso_pw}
+
+    # res_xhigh_po: the widths that the kit models, and the body and head
+    # terms of its card. The card narrows strips below 0.69 um further.
+    variable xhigh_widths {350 690 1410 2850 5730}
+    variable xhigh_sheet 2000.0
+    variable xhigh_dl 0.0592
+    variable xhigh_dw 0.056
+    variable xhigh_crowding 0.0672
+    variable xhigh_head 188.2
+    variable xhigh_head_w 1.41
+    variable xhigh_min 500
+
+    # res_iso_pw: sheet and end terms, and the card's temperature terms about
+    # 30 C, which the model applies through temper
+    variable iso_sheet 3816.0
+    variable iso_dl 0.52
+    variable iso_tref 30.0
+    variable iso_tc1 3.531e-3
+    variable iso_tc2 7.238e-6
+    variable iso_width_min 2650
+    variable iso_min 26500
+    variable temperature 27.0
+}
+
+proc bamres::resistor::check_type {cell type} {
+    variable types
+    if {$type ni $types} {
+        bamres::fail "$cell: unknown resistor type '$type' (known: [join $types {, }])"
+    }
+}
+
+# Check a width in nm for the type
+proc bamres::resistor::check_width {cell type w} {
+    variable xhigh_widths
+    variable iso_width_min
+    if {$type eq "res_xhigh_po"} {
+        if {$w ni $xhigh_widths} {
+            bamres::fail "$cell: res_xhigh_po comes in widths of [join [lmap x $xhigh_widths {bamres::um $x}] {, }] um, not [bamres::um $w] um"
+        }
+    } elseif {$w < $iso_width_min} {
+        bamres::fail "$cell: res_iso_pw must be at least [bamres::um $iso_width_min] um wide, not [bamres::um $w] um"
+    }
+}
+
+proc bamres::resistor::model {type w} {
+    if {$type eq "res_iso_pw"} {
+        return sky130_fd_pr__res_iso_pw
+    }
+    set text [format %.2f [expr {$w / 1000.0}]]
+    return sky130_fd_pr__res_xhigh_po_[string map {. p} $text]
+}
+
+# Width terms of the res_xhigh_po card, in um
+proc bamres::resistor::xhigh_widths {w} {
+    variable xhigh_dw
+    variable xhigh_crowding
+    set wu [expr {$w / 1000.0}]
+    set weff [expr {$wu - $xhigh_dw - $xhigh_crowding * max(0.69 - $wu, 0.0)}]
+    return $weff
+}
+
+# Resistance in ohms of one device of model length l nm
+proc bamres::resistor::value {type w l} {
+    variable xhigh_sheet
+    variable xhigh_dl
+    variable xhigh_head
+    variable xhigh_head_w
+    variable iso_sheet
+    variable iso_dl
+    variable iso_tref
+    variable iso_tc1
+    variable iso_tc2
+    variable temperature
+    set lu [expr {$l / 1000.0}]
+    set wu [expr {$w / 1000.0}]
+    if {$type eq "res_xhigh_po"} {
+        set weff [xhigh_widths $w]
+        set head [expr {$xhigh_head / ($weff + $xhigh_head_w)}]
+        return [expr {$xhigh_sheet * ($lu - $xhigh_dl) / $weff + 2.0 * $head}]
+    }
+    set dt [expr {$temperature - $iso_tref}]
+    return [expr {$iso_sheet * ($lu + $iso_dl) / $wu * (1.0 + $iso_tc1 * $dt + $iso_tc2 * $dt * $dt)}]
+}
+
+# Model length in nm, on the 5 nm grid, for a resistance in ohms
+proc bamres::resistor::length {type w ohms} {
+    variable xhigh_sheet
+    variable xhigh_dl
+    variable xhigh_head
+    variable xhigh_head_w
+    variable iso_sheet
+    variable iso_dl
+    variable iso_tref
+    variable iso_tc1
+    variable iso_tc2
+    variable temperature
+    set wu [expr {$w / 1000.0}]
+    if {$type eq "res_xhigh_po"} {
+        set weff [xhigh_widths $w]
+        set head [expr {$xhigh_head / ($weff + $xhigh_head_w)}]
+        set lu [expr {($ohms - 2.0 * $head) * $weff / $xhigh_sheet + $xhigh_dl}]
+    } else {
+        set dt [expr {$temperature - $iso_tref}]
+        set scale [expr {1.0 + $iso_tc1 * $dt + $iso_tc2 * $dt * $dt}]
+        set lu [expr {$ohms * $wu / ($iso_sheet * $scale) - $iso_dl}]
+    }
+    return [expr {int(round($lu * 200.0)) * 5}]
+}
+
+# Smallest model length in nm that the kit draws
+proc bamres::resistor::minimum {type} {
+    variable xhigh_min
+    variable iso_min
+    return [expr {$type eq "res_xhigh_po" ? $xhigh_min : $iso_min}]
+}
+
+# Read a resistance in ohms
+proc bamres::resistor::ohms {cell key value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        bamres::fail "$cell: $key = '$value' is not a resistance in ohms"
+    }
+    return [expr {double($value)}]
+}

@@ -1,0 +1,7 @@
+# A resistor type that res_array does not draw
+primitive res_array
+type res_high_po
+width 0.35
+resistors {ra rb}
+value 100000
+pattern ABBA

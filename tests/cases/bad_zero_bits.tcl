@@ -1,0 +1,4 @@
+# A trim chain with no bits
+primitive res_trim
+bits 0
+unit 250000

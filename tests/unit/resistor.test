@@ -1,0 +1,115 @@
+# Resistor values against the kit's models
+
+test resistor-1 "model names follow the type and width" {
+    list [bamres::resistor::model res_xhigh_po 350] [bamres::resistor::model res_xhigh_po 5730] \
+        [bamres::resistor::model res_iso_pw 2650]
+} {sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__res_xhigh_po_5p73 sky130_fd_pr__res_iso_pw}
+
+test resistor-2 "a length found for a value gives that value within one grid step" {
+    set results {}
+    foreach {type w ohms} {res_xhigh_po 350 100000 res_xhigh_po 690 125000 res_iso_pw 2650 100000} {
+        set l [bamres::resistor::length $type $w $ohms]
+        set step [expr {[bamres::resistor::value $type $w [expr {$l + 5}]] - [bamres::resistor::value $type $w $l]}]
+        lappend results [expr {abs([bamres::resistor::value $type $w $l] - $ohms) <= $step / 2.0 + 1e-9}]
+    }
+    set results
+} {1 1 1}
+
+test resistor-3 "res_xhigh_po takes only the kit's widths" {
+    list [bamres::resistor::check_width t res_xhigh_po 350] \
+        [error_of {bamres::resistor::check_width t res_xhigh_po 345}] \
+        [error_of {bamres::resistor::check_width t res_xhigh_po 355}]
+} {{} {bamres: t: res_xhigh_po comes in widths of 0.35, 0.69, 1.41, 2.85, 5.73 um, not 0.345 um} {bamres: t: res_xhigh_po comes in widths of 0.35, 0.69, 1.41, 2.85, 5.73 um, not 0.355 um}}
+
+test resistor-4 "res_iso_pw is at least 2.65 um wide" {
+    list [bamres::resistor::check_width t res_iso_pw 2650] \
+        [error_of {bamres::resistor::check_width t res_iso_pw 2645}]
+} {{} {bamres: t: res_iso_pw must be at least 2.65 um wide, not 2.645 um}}
+
+test resistor-5 "an unknown resistor type is refused" {
+    error_of {bamres::resistor::check_type t res_high_po}
+} {bamres: t: unknown resistor type 'res_high_po' (known: res_xhigh_po, res_iso_pw)}
+
+test resistor-6 "a resistance must be a positive number" {
+    list [error_of {bamres::resistor::ohms t unit 0}] [error_of {bamres::resistor::ohms t unit 1k}] \
+        [bamres::resistor::ohms t unit 1e3]
+} {{bamres: t: unit = '0' is not a resistance in ohms} {bamres: t: unit = '1k' is not a resistance in ohms} 1000.0}
+
+# Values of res_xhigh_po strips from ngspice on the combined library, at tt
+# and 27 C with 0.1 V across, against the card's formula
+test resistor-7 "res_xhigh_po values agree with ngspice within 0.2 %" {
+    set cases {350 13600 690 31700 1410 67700 2850 20000 5730 20000}
+    set deck [deck_header "res_xhigh_po strips"]
+    set i 0
+    foreach {w l} $cases {
+        append deck "X$i n$i 0 0 [bamres::resistor::model res_xhigh_po $w] l=[bamres::um $l]\n"
+        append deck "V$i n$i 0 0.1\n"
+        incr i
+    }
+    append deck ".control\nset num_threads=1\nop\n"
+    for {set k 0} {$k < $i} {incr k} {append deck "let r$k = -0.1/i(v$k)\nprint r$k\n"}
+    append deck ".endc\n.end\n"
+    set values [ngspice_values [run_ngspice resistor-7 $deck]]
+    set errors {}
+    set k 0
+    foreach {w l} $cases {
+        set hand [bamres::resistor::value res_xhigh_po $w $l]
+        set simulated [dict get $values r$k]
+        puts [format "  w %s um l %s um: card %.1f ohm, ngspice %.1f ohm" [bamres::um $w] [bamres::um $l] $hand $simulated]
+        lappend errors [expr {abs($simulated / $hand - 1.0) < 0.002}]
+        incr k
+    }
+    set errors
+} {1 1 1 1 1}
+
+# The combined library gives res_iso_pw two pw2dn diodes whose series
+# resistance is 0.9 nOhm over the area, and ngspice 45 then loses the small
+# currents of the node. This case divides 0.2 V over a res_iso_pw and a
+# res_xhigh_po of about 100 kOhm each, with the deep n-well at 1.8 V.
+miss_test resistor-iso-combined "res_iso_pw divides correctly in the combined library" {
+    set deck [deck_header "res_iso_pw divider"]
+    append deck "X1 top mid nw sky130_fd_pr__res_iso_pw w=2.65 l=69.665\n"
+    append deck "X2 mid bot 0 sky130_fd_pr__res_xhigh_po_0p35 l=13.6\n"
+    append deck "Vt top 0 1.0\nVb bot 0 0.8\nVnw nw 0 1.8\n"
+    append deck ".control\nset num_threads=1\nop\nlet mid = v(mid)\nprint mid\n.endc\n.end\n"
+    set mid [dict get [ngspice_values [run_ngspice resistor-iso-combined $deck]] mid]
+
+    # Divider from the cards: the res_iso_pw body rises with the deep n-well
+    # bias above its lower end and falls with the voltage across it
+    set r_xhigh [bamres::resistor::value res_xhigh_po 350 13600]
+    set r_iso [bamres::resistor::value res_iso_pw 2650 69665]
+    set hand 0.9
+    foreach step {1 2 3 4 5 6 7 8} {
+        set scale [expr {(1.0 - 0.0133 * (1.0 - $hand)) * (1.0 + 0.0302 * (1.8 - $hand))}]
+        set hand [expr {0.8 + 0.2 * $r_xhigh / ($r_xhigh + $r_iso * $scale)}]
+    }
+    puts [format "  midpoint: ngspice %.4f V, cards %.4f V" $mid $hand]
+    expr {abs($mid - $hand) < 0.002}
+} 1
+
+# The same device from the kit's ngspice library, which has no parasitic
+# diodes, at zero bias of the deep n-well against the lower end
+test resistor-8 "res_iso_pw values agree with the kit's ngspice library within 0.5 %" {
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+    set deck "* res_iso_pw strips\n.lib $lib tt\n.temp 27\n"
+    set cases {2650 69665 5300 30000}
+    set i 0
+    foreach {w l} $cases {
+        append deck "X$i n$i 0 0 sky130_fd_pr__res_iso_pw w=[bamres::um $w] l=[bamres::um $l]\nV$i n$i 0 0.1\n"
+        incr i
+    }
+    append deck ".control\nset num_threads=1\nop\n"
+    for {set k 0} {$k < $i} {incr k} {append deck "let r$k = -0.1/i(v$k)\nprint r$k\n"}
+    append deck ".endc\n.end\n"
+    set values [ngspice_values [run_ngspice resistor-8 $deck]]
+    set errors {}
+    set k 0
+    foreach {w l} $cases {
+        set hand [bamres::resistor::value res_iso_pw $w $l]
+        set simulated [dict get $values r$k]
+        puts [format "  w %s um l %s um: card %.1f ohm, ngspice %.1f ohm" [bamres::um $w] [bamres::um $l] $hand $simulated]
+        lappend errors [expr {abs($simulated / $hand - 1.0) < 0.005}]
+        incr k
+    }
+    set errors
+} {1 1}

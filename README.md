@@ -2,7 +2,7 @@
 
 BAMRES is a Tcl library of Magic layout primitives for the sky130A kit, and the second-order continuous-time delta-sigma modulator with a single-OTA resonator loop filter that is laid out with it, for a microphone interface on a die that is short of space. Each primitive draws a cell from a small parameter file and writes that cell's SPICE subcircuit from the same parameters, so LVS compares two independent descriptions.
 
-This release holds the library core and its first primitive, the common-centroid MIM array. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
+This release holds the library core and four primitives: the common-centroid MIM array, the interdigitated resistor array, and the binary-weighted R and C trim banks. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -30,7 +30,7 @@ A build writes these files.
 | `build/spice/NAME.spice` | the subcircuit, written from the parameters |
 | `build/area/NAME.area` | width, height and bounding-box area in µm |
 
-The outline of every cell starts at the origin and lies on the BAMRES grid of 0.46 µm by 0.34 µm, the track pitches of `sky130_fd_sc_hd`. Every shape stays 0.67 µm inside the outline, so two cells placed edge to edge keep the kit's spacing rules.
+The outline of every cell starts at the origin and lies on the BAMRES grid of 0.46 µm by 0.34 µm, the track pitches of `sky130_fd_sc_hd`. Every shape stays 0.67 µm inside the outline, and deep n-well 3.83 µm, so two cells placed edge to edge keep the kit's spacing rules.
 
 A parameter file that cannot be built stops the build with one line that begins with `bamres:`, a non-zero exit, and no file of that cell in `build/`. A failed rebuild also removes the files of an earlier build of that cell.
 
@@ -62,21 +62,105 @@ The centroid of every capacitor, taken over the centres of its units, must lie o
 
 The dummy ring stands 1.48 µm from the active units at the sides and one routing channel (2.04 µm) above and below them.
 
+### Resistor array
+
+`res_array` draws two to four resistors as straight strips side by side, in the order of a pattern, with dummy strips at both ends. The strips of each resistor are joined in series on metal2 tracks in a channel above and below the array, alternately at the top and the bottom.
+
+| Key | Meaning |
+|---|---|
+| `type` | `res_xhigh_po` (the default) or `res_iso_pw` |
+| `width` | strip width: 0.35, 0.69, 1.41, 2.85 or 5.73 µm for `res_xhigh_po`, at least 2.65 µm for `res_iso_pw` |
+| `resistors` | names of the resistors, two to four |
+| `value` | resistance of each resistor in ohms, one number for all or one for each |
+| `pattern` | one string of letters, one for each strip from left to right, where `A` is the first resistor |
+| `dummies` | dummy strips at each end, 1 to 4, 1 when left out |
+| `tolerance` | how far the centroid of a resistor may lie from the centre, in strip pitches, 0.01 when left out |
+
+Every strip has one length, so each value must be its strip count times one strip value. The length comes from the kit's card at the typical corner and 27 °C: 2,000 Ω per square for `res_xhigh_po` with its width and end corrections, and 3,816 Ω per square at 30 °C for `res_iso_pw` with its temperature terms. A strip shorter than the kit's minimum (0.5 µm for `res_xhigh_po`, 26.5 µm for `res_iso_pw`) is refused. The centroid of every resistor must lie on the centre of the array, as in `ABBA` or `ABCDDCBA`.
+
+| Port | Layer | Description |
+|---|---|---|
+| `NAME_a`, `NAME_b` | metal2 | ends of resistor NAME, on their tracks |
+| `vss` | metal1 | p-tap rows above and below a `res_xhigh_po` array, and its dummies |
+| `dnw` | metal1 | n-tap ring of a `res_iso_pw` array, its deep n-well and its dummies |
+
+`res_xhigh_po` strips stand 0.21 µm apart between p-tap rows, and the substrate under them is `vss`. `res_iso_pw` strips stand 1.4 µm apart in one deep n-well, inside an n-well ring with a closed n-tap ring. A `res_iso_pw` array keeps its deep n-well 3.83 µm from the outline, so that an abutted cell's n-well stays 4.5 µm away.
+
+Note that the kit's combined library cannot be used to simulate `res_iso_pw` in ngspice 45. It adds two pw2dn diodes whose series resistance is 0.9 nΩ divided by their area, and the solver then loses the small currents at the resistor's nodes. The unit test `resistor-iso-combined` solves a divider of 100 kΩ of `res_iso_pw` and 100 kΩ of `res_xhigh_po` between 1.0 V and 0.8 V to 0.428 V, against 0.899 V from the cards. It is listed in `signoff/pending`. The layout and its netlist are signed off, but no bench can yet rest on this device.
+
+### Resistor trim chain
+
+`res_trim` is a series chain of an optional fixed part and binary-weighted segments of 1, 2, 4 and more units. A transmission gate across each segment shorts it. Each segment is one serpentine of `res_xhigh_po` with 2 legs for each unit, so both of its ends lie at the bottom and it is one device in a transient. Each segment takes its own leg height, so that its value is exactly its weight on the 5 nm grid despite its turns.
+
+| Key | Meaning |
+|---|---|
+| `bits` | number of segments, 1 to 6 |
+| `unit` | value of the smallest segment in ohms |
+| `fixed` | value of the part that is never shorted, in ohms, 0 when left out |
+| `width` | strip width, 0.35 µm when left out |
+| `nmos_w`, `pmos_w` | widths of the transmission gate, at least 0.42 µm, 0.42 µm when left out |
+| `switch_l` | length of the transmission gate, at least 0.15 µm, 0.15 µm when left out |
+
+| Port | Layer | Description |
+|---|---|---|
+| `a`, `b` | metal2 | ends of the chain, `a` at the fixed part |
+| `trimK` | metal2 | bit K, high to put segment K in the chain |
+| `vdd`, `vss` | metal1 | supplies of the gates and their inverters, and the substrate |
+
+The resistance is the fixed part plus the code times the unit, plus the on-resistance of each gate that is closed. A gate of 0.42 µm by 0.15 µm reads 31 kΩ at 0.9 V in the unit test `trim-6`, and that value moves by about 0.6 % for each millivolt there, because both of its devices are weak at mid-rail. The segments lie in a row between two dummy pairs of legs, with the switch row below a channel, and a channel for the bits below the switch row.
+
+### Capacitor trim bank
+
+`cap_trim` is a binary-weighted bank of MIM units drawn by `mim_array`, one capacitor for each bit, with a switch for each bit below the array. The default pattern of four bits has every centroid on the centre of the array, with at most two bits in a row:
+
+    CDC
+    DBD
+    DAD
+    DBD
+    CDC
+
+| Key | Meaning |
+|---|---|
+| `form` | `grounded`: each bit's bottom plate is switched to `vss` by an nfet; `series`: each bit's bottom plate is switched to `b` by a transmission gate |
+| `unit`, `dummy` | as for `mim_array` |
+| `pattern` | a pattern of two to four bits whose counts are 1, 2, 4 and 8, the one above when left out |
+| `nmos_w`, `pmos_w`, `switch_l` | size of one switch slice, as for `res_trim` |
+| `scaled` | 1 (the default) to give each bit as many switch slices in parallel as it has units, 0 for one slice each |
+
+| Port | Layer | Description |
+|---|---|---|
+| `a` | metal2 | top plates of every bit |
+| `b` | metal2 | far side of the switches, `series` only |
+| `trimK` | metal2 | bit K, high to connect bit K |
+| `vdd` | metal1 | supply of the transmission gates and their inverters, `series` only |
+| `vss` | metal1 | substrate, the grounded switches and the dummy ring |
+
+The capacitance is the code times the unit. With `scaled`, every unit sees the same switch resistance, so the bank's time constant does not depend on the code. In the `series` form the bottom plates and their parasitic capacitance sit on the switch side, so you connect `b` to the node of lower impedance (for C3, the OTA output). A transmission gate at 0.9 V is weak, so a `series` bank needs wide gates. The switch row lies under the array where it fits, and to the right of the buses where it does not.
+
 ### Cells of this release
 
-The values are starting points of the sizing study, which rewrites them. The areas come from `make layouts`, and `make check` compares them with `CELL.area_um2` of the sign-off report.
+The values are starting points of the sizing study, which rewrites them. The areas come from `make layouts`, and `make check` compares them with `CELL.area_um2` of the sign-off report. Resistances are from the kit's cards at the typical corner and 27 °C, as the unit tests `trim-1` and `trim-5` print them, and capacitances from the kit's area formula.
 
 | Cell | Content | Value | Size (µm) | Area (µm²) |
 |---|---|---|---|---|
 | `mim_c3` | C3,D of both sides, two 20.46 µm units each, pattern AB/BA | 2 × 1.70 pF | 55.66 × 53.72 | 2,990.1 |
 | `mim_c1` | C1 as two halves of six 29.5 µm units, pattern AAABBB/BBBAAA | 2 × 10.55 pF | 195.04 × 71.74 | 13,992.2 |
 | `mim_small` | smallest array, two 5 µm units each, pattern AB/BA | 2 × 0.106 pF | 24.84 × 22.78 | 565.9 |
+| `res_in_dac` | R_IN,D and R_DAC,D of both sides, 0.69 µm `res_xhigh_po`, two strips each, pattern ABCDDCBA | 4 × 200 kΩ | 11.04 × 40.8 | 450.4 |
+| `res_iso_small` | two `res_iso_pw` resistors of 2.65 µm, two strips each, pattern ABBA | 2 × 200 kΩ | 32.66 × 81.26 | 2,654.0 |
+| `res_r2` | R2, a fixed part and 5 bits, 0.35 µm `res_xhigh_po`, gates of 0.42 µm by 0.5 µm | 16 MΩ + code × 0.25 MΩ | 110.86 × 29.24 | 3,241.5 |
+| `res_trim_small` | smallest chain, 3 bits and no fixed part | code × 100 kΩ | 12.42 × 17.68 | 219.6 |
+| `cap_trim_c3` | trim bank of C3,D, `series`, 6.4 µm units, one 4 µm gate for each bit | code × 85.8 fF | 38.18 × 66.3 | 2,531.3 |
+| `cap_trim_c1` | trim bank of C1, `series`, 22.75 µm units, a 4 µm gate for each unit | code × 1.049 pF | 87.4 × 147.9 | 12,926.5 |
+| `cap_trim_gnd` | grounded bank of 5 µm units, a 0.42 µm nfet for each unit | code × 53.0 fF | 34.04 × 49.98 | 1,701.3 |
 
 C1 is drawn as two halves so that the block can connect them anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics.
 
 ## Tests
 
-`make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, and one reads the built GDS files with KLayout from the venv. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
+`make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, one reads the built GDS files with KLayout from the venv, and some run ngspice on the kit's combined library, one thread each, in folders under `build/test-ngspice`. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
+
+A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`. It passes while its case fails and prints the miss, and it fails once its case passes, so that you drop the row.
 
 ## Sign-off
 
@@ -87,5 +171,6 @@ C1 is drawn as two halves so that the block can connect them anti-parallel betwe
 | Planted fault | Patch | Must fail |
 |---|---|---|
 | `mim_spacing` | `tests/faults/mim_spacing.patch`, units on a shared plate 0.70 µm apart | `drc` |
+| `trim_msb_open` | `tests/faults/trim_msb_open.patch`, the MSB bus of `cap_trim_c1` left off its channel in the layout | `lvs` of `cap_trim_c1` |
 
 The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`.
