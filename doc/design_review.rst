@@ -128,3 +128,28 @@ The review worked its cases in ngspice 45 and a behavioural model of the half ci
      - minor
      - Fixed. The centroids must lie on the centre within a tolerance of 0.01 unit pitch, which a symmetric pattern meets exactly. The key ``tolerance`` may raise it to one pitch at most, only for a cell whose unit counts make a common centroid impossible.
      - Unit tests ``centroid-13`` (AB/AB, AA/BB, AAAA/BBBB and ABAB/ABAB rejected, ABBA/BAAB accepted), ``centroid-4`` (a centroid at the tolerance passes and one just past fails, at 0.01 and at 1 pitch) and ``centroid-14`` (a tolerance above one pitch is refused).
+
+Findings while building the primitives
+--------------------------------------
+
+These cases came up in ngspice runs of the project's own unit tests while the resistor array and the trim banks were built. They are not the findings of a review. Each concerns a later part of the plan, and each is covered by a unit test that stays in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The combined library gives ``res_iso_pw`` two pw2dn diodes whose series resistance is 0.9 nΩ divided by their area. ngspice 45 then loses the small currents at the resistor's nodes: a divider of 100 kΩ of ``res_iso_pw`` and 100 kΩ of ``res_xhigh_po`` between 1.0 V and 0.8 V, with the deep n-well at 1.8 V, solves to 0.428 V against 0.899 V from the cards, and a lone pw2dn diode of 93 µm² on a 100 kΩ divider pulls its midpoint from 0.900 V to 0.590 V. No bench on the combined library can therefore rest on the ``res_iso_pw`` part of R2 that the fix of R1 plans.
+     - major
+     - None yet. The layout primitive draws ``res_iso_pw`` and it is signed off in DRC, LVS and extraction. The sizing study must weigh R2 without a ``res_iso_pw`` part, or a correction applied by the benches as R1 applies the temperature terms.
+     - Unit test ``resistor-iso-combined``, listed as ``miss:resistor-iso-combined`` in ``signoff/pending``. Unit test ``resistor-8`` checks the values that ``res_array`` gives this device against the kit's ngspice library, which has no such diodes.
+   * - P2
+     - A transmission gate of 0.42 µm by 0.15 µm reads 31 kΩ at 0.9 V, where ``vx`` and ``vy`` sit, and its resistance moves by about 0.6 % for each millivolt there. A series trim bank of C1 with such a gate for each 1.05 pF unit would have a time constant of 33 ns against a clock period of 48.8 ns.
+     - minor
+     - ``cap_trim`` gives each bit as many switch slices as it has units, so the time constant does not depend on the code, and ``cap_trim_c1`` and ``cap_trim_c3`` use gates 4 µm wide, which read 1.99 kΩ at 0.9 V, or 2.08 ns with a unit of C1. The sizing study weighs a grounded bank, whose nfets switch at 0 V, for the grounded part of C1.
+     - Unit test ``trim-6``, which measures the gate at 0.9 V and matches every code of ``res_trim_small`` within 2 %, and ``trim-18``, which measures the 4 µm gate and requires a unit of C1 to settle within a twentieth of the clock period. The loop filter's ``.ac`` and the MNA model on extracted values (rows ``model_f0_gap`` and ``model_q_gap``) will carry the switch resistance.

@@ -213,3 +213,63 @@ test trim-17 "cap_trim ties its top plates to a and its dummy ring to vss" {
     }
     list [dict get $plan ports] $nets
 } {{a trim0 trim1 trim2 trim3 vss} {a 15 vss 20}}
+
+test trim-18 "a unit of cap_trim_c1 and its 4 um gate at 0.9 V settle within a twentieth of the clock period" {
+    set deck [deck_header "transmission gates at 0.9 V"]
+    foreach {name w} {narrow 0.42 wide 4} {
+        append deck "XN$name x$name vdd y$name 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15\n"
+        append deck "XP$name x$name 0 y$name vdd sky130_fd_pr__pfet_01v8 w=$w l=0.15\n"
+        append deck "Vx$name x$name 0 0.9005\nVy$name y$name 0 0.8995\n"
+    }
+    append deck "Vdd vdd 0 1.8\n.control\nset num_threads=1\nop\n"
+    append deck "let narrow = 0.001/(-i(vxnarrow))\nlet wide = 0.001/(-i(vxwide))\nprint narrow\nprint wide\n.endc\n.end\n"
+    set values [ngspice_values [run_ngspice trim-18 $deck]]
+    set narrow [dict get $values narrow]
+    set wide [dict get $values wide]
+
+    # The narrow gate is weaker for each um of width, so the wide one reads
+    # below the narrow one scaled by width
+    set unit [expr {2.0 * (22.75 + 0.15) ** 2 * 1e-15}]
+    set tau [expr {$wide * $unit}]
+    puts [format "  0.42 um gate %.0f ohm, 4 um gate %.0f ohm, %.2f ns with one unit of cap_trim_c1" \
+            $narrow $wide [expr {$tau * 1e9}]]
+    list [expr {$wide < $narrow * 0.42 / 4.0}] [expr {$tau < 48.83e-9 / 20}]
+} {1 1}
+
+test trim-19 "the top tap of every res_trim cell keeps 0.48 um from the tallest legs" {
+    set close {}
+    foreach cell {res_r2 res_trim_small} {
+        set plan [plan_of $cell]
+        set top 0
+        set tap {}
+        foreach shape [dict get $plan shapes] {
+            lassign $shape layer x0 y0 x1 y1
+            if {$layer in {xres xpc}} {set top [expr {max($top, $y1)}]}
+            if {$layer eq "psd" && ($tap eq "" || $y0 > $tap)} {set tap $y0}
+        }
+        if {$tap - $top < 480} {lappend close $cell}
+    }
+    set close
+} {}
+
+test trim-20 "the channel router shares a track only between nets that do not overlap, in either order" {
+    set pins {{p 0 up m1} {p 2000 up m1} {q 1000 up m1} {q 3000 up m1} {r 4000 up m1} {r 5000 up m1}}
+    set one [bamres::device::channel t $pins 0]
+    set two [bamres::device::channel t [lreverse $pins] 0]
+    set tracks {}
+    foreach channel [list $one $two] {
+        set rows {}
+        dict for {net track} [dict get $channel tracks] {lappend rows $net [lindex $track 0]}
+        lappend tracks [dict get $channel height] [lsort -stride 2 $rows]
+    }
+    set tracks
+} {980 {p 210 q 630 r 210} 980 {p 210 q 630 r 210}}
+
+test trim-21 "stubs of one layer from opposite sides must keep their spacing" {
+    # metal1 stubs are 0.26 um wide and keep 0.14 um; metal3 0.34 um and 0.3 um
+    list [error_of {bamres::device::channel t {{p 0 up m1} {q 400 down m1}} 0}] \
+        [error_of {bamres::device::channel t {{p 0 up m1} {q 395 down m1}} 0}] \
+        [error_of {bamres::device::channel t {{p 0 up m3} {q 640 down m3}} 0}] \
+        [error_of {bamres::device::channel t {{p 0 up m3} {q 635 down m3}} 0}] \
+        [error_of {bamres::device::channel t {{p 0 up m1} {q 0 down m3}} 0}]
+} {{no error} {bamres: t: channel stubs of p and q cross at x = 0 um} {no error} {bamres: t: channel stubs of p and q cross at x = 0 um} {no error}}
