@@ -7,8 +7,6 @@ namespace eval bamres::cap_trim {
 
     # Common-centroid patterns whose rows hold at most two bits
     variable patterns [dict create 2 {BAB} 4 {CDC DBD DAD DBD CDC}]
-    variable switch_w_min 420
-    variable switch_l_min 150
 
     # The channel below the array keeps its metal3 1.34 um from the bottom
     # dummies (capm.11); its highest via2 pad lies 0.12 um below its top
@@ -20,8 +18,6 @@ proc bamres::cap_trim::plan {cell params} {
     variable forms
     variable halo
     variable patterns
-    variable switch_w_min
-    variable switch_l_min
     variable tab_clearance
 
     # Read parameters
@@ -41,12 +37,7 @@ proc bamres::cap_trim::plan {cell params} {
     if {$bits < 2 || $bits > 4} {
         bamres::fail "$cell: a trim bank has two to four bits, not $bits"
     }
-    set wn $switch_w_min
-    set wp $switch_w_min
-    set l $switch_l_min
-    if {[dict exists $params nmos_w]} {set wn [bamres::length $cell nmos_w [dict get $params nmos_w] $switch_w_min 20000]}
-    if {[dict exists $params pmos_w]} {set wp [bamres::length $cell pmos_w [dict get $params pmos_w] $switch_w_min 20000]}
-    if {[dict exists $params switch_l]} {set l [bamres::length $cell switch_l [dict get $params switch_l] $switch_l_min 10000]}
+    lassign [bamres::switch::sizes $cell $params] wn wp l
     set scaled 1
     if {[dict exists $params scaled]} {
         set scaled [dict get $params scaled]
@@ -148,8 +139,7 @@ proc bamres::cap_trim::plan {cell params} {
         lappend port_nets b
     }
     foreach net $port_nets {
-        lassign [dict get $tracks $net] y a b
-        lappend labels [list $net metal2 $a [expr {$y - 140}] [expr {$a + 280}] [expr {$y + 140}]]
+        lappend labels [bamres::device::track_label $net [dict get $tracks $net]]
     }
     foreach name $names {
         lappend ports trim[string range $name 1 end]

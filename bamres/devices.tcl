@@ -408,3 +408,9 @@ proc bamres::device::channel_below {cell pins y} {
     set height [dict get [channel $cell $pins 0] height]
     return [channel $cell $pins [expr {$y - $height}]]
 }
+
+# Label of a port at the left end of its track {y x0 x1}
+proc bamres::device::track_label {net track} {
+    lassign $track y a b
+    return [list $net metal2 $a [expr {$y - 140}] [expr {$a + 280}] [expr {$y + 140}]]
+}

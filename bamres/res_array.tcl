@@ -212,17 +212,7 @@ proc bamres::res_array::xhigh {cell names kinds w length} {
                 [expr {$xc + 130}] [expr {$high_tap + 235}]]
     }
 
-    # Label the ports on their tracks and the taps at the first dummy
-    set labels {}
-    foreach channel [list $low $high] {
-        dict for {net track} [dict get $channel tracks] {
-            if {$net ni $ports} continue
-            lassign $track y a b
-            lappend labels [list $net metal2 $a [expr {$y - 140}] [expr {$a + 280}] [expr {$y + 140}]]
-        }
-    }
-    set xc [lindex $dummy_x 0]
-    lappend labels [list vss metal1 [expr {$xc - 130}] [expr {$low_tap + 175}] [expr {$xc + 130}] [expr {$low_tap + 235}]]
+    set labels [labels $ports [list $low $high] vss [lindex $dummy_x 0] [expr {$low_tap + 175}]]
     return [dict create shapes $shapes labels $labels ports $ports devices $devices xs $xs]
 }
 
@@ -295,15 +285,19 @@ proc bamres::res_array::iso {cell names kinds w length} {
     set high [bamres::device::channel $cell $top_pins [expr {$oy1 + $ring_gap}]]
     lappend shapes {*}[dict get $high shapes]
 
+    set labels [labels $ports [list $low $high] dnw [lindex $dummy_x 0] [expr {$by0 + 175}]]
+    return [dict create shapes $shapes labels $labels ports $ports devices $devices xs $xs]
+}
+
+# Labels of the resistor ends on their tracks, and of the tie net on the
+# metal1 of the first dummy at y
+proc bamres::res_array::labels {ports channels tie x y} {
     set labels {}
-    foreach channel [list $low $high] {
+    foreach channel $channels {
         dict for {net track} [dict get $channel tracks] {
-            if {$net ni $ports} continue
-            lassign $track y a b
-            lappend labels [list $net metal2 $a [expr {$y - 140}] [expr {$a + 280}] [expr {$y + 140}]]
+            if {$net in $ports} {lappend labels [bamres::device::track_label $net $track]}
         }
     }
-    set xc [lindex $dummy_x 0]
-    lappend labels [list dnw metal1 [expr {$xc - 130}] [expr {$by0 + 175}] [expr {$xc + 130}] [expr {$by0 + 235}]]
-    return [dict create shapes $shapes labels $labels ports $ports devices $devices xs $xs]
+    lappend labels [list $tie metal1 [expr {$x - 130}] $y [expr {$x + 130}] [expr {$y + 60}]]
+    return $labels
 }

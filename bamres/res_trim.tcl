@@ -4,8 +4,6 @@ namespace eval bamres::res_trim {
     variable keys {primitive width bits unit fixed nmos_w pmos_w switch_l}
     variable halo 670
     variable bits_max 6
-    variable switch_w_min 420
-    variable switch_l_min 150
     variable tap_gap 480
 }
 
@@ -13,8 +11,6 @@ proc bamres::res_trim::plan {cell params} {
     variable keys
     variable halo
     variable bits_max
-    variable switch_w_min
-    variable switch_l_min
     variable tap_gap
     namespace upvar ::bamres::device xres_space space xpc_length xpc body_offset offset \
             tap_height tap_height
@@ -38,12 +34,7 @@ proc bamres::res_trim::plan {cell params} {
             bamres::fail "$cell: fixed = '$fixed' is not a resistance in ohms"
         }
     }
-    set wn $switch_w_min
-    set wp $switch_w_min
-    set l $switch_l_min
-    if {[dict exists $params nmos_w]} {set wn [bamres::length $cell nmos_w [dict get $params nmos_w] $switch_w_min 20000]}
-    if {[dict exists $params pmos_w]} {set wp [bamres::length $cell pmos_w [dict get $params pmos_w] $switch_w_min 20000]}
-    if {[dict exists $params switch_l]} {set l [bamres::length $cell switch_l [dict get $params switch_l] $switch_l_min 10000]}
+    lassign [bamres::switch::sizes $cell $params] wn wp l
 
     # Segment k is 2^(k+1) legs, so both its ends lie at the bottom. Each
     # segment gets its own leg height so that its value is exactly 2^k units
@@ -156,8 +147,7 @@ proc bamres::res_trim::plan {cell params} {
     set labels [concat [dict get $row labels] [dict get $controls labels]]
     set tracks [dict get $channel tracks]
     foreach net {a b} {
-        lassign [dict get $tracks $net] y a b
-        lappend labels [list $net metal2 $a [expr {$y - 140}] [expr {$a + 280}] [expr {$y + 140}]]
+        lappend labels [bamres::device::track_label $net [dict get $tracks $net]]
     }
     set ports {a b}
     foreach slice $slices {

@@ -57,61 +57,43 @@ proc bamres::resistor::model {type w} {
     return sky130_fd_pr__res_xhigh_po_[string map {. p} $text]
 }
 
-# Width terms of the res_xhigh_po card, in um
-proc bamres::resistor::xhigh_widths {w} {
+# The value is linear in the model length: ohms for each um, and ohms at
+# zero length, from the card of the type at width w nm
+proc bamres::resistor::terms {type w} {
+    variable xhigh_sheet
+    variable xhigh_dl
     variable xhigh_dw
     variable xhigh_crowding
+    variable xhigh_head
+    variable xhigh_head_w
+    variable iso_sheet
+    variable iso_dl
+    variable iso_tref
+    variable iso_tc1
+    variable iso_tc2
+    variable temperature
     set wu [expr {$w / 1000.0}]
-    set weff [expr {$wu - $xhigh_dw - $xhigh_crowding * max(0.69 - $wu, 0.0)}]
-    return $weff
+    if {$type eq "res_xhigh_po"} {
+        set weff [expr {$wu - $xhigh_dw - $xhigh_crowding * max(0.69 - $wu, 0.0)}]
+        set slope [expr {$xhigh_sheet / $weff}]
+        set head [expr {$xhigh_head / ($weff + $xhigh_head_w)}]
+        return [list $slope [expr {2.0 * $head - $slope * $xhigh_dl}]]
+    }
+    set dt [expr {$temperature - $iso_tref}]
+    set slope [expr {$iso_sheet * (1.0 + $iso_tc1 * $dt + $iso_tc2 * $dt * $dt) / $wu}]
+    return [list $slope [expr {$slope * $iso_dl}]]
 }
 
 # Resistance in ohms of one device of model length l nm
 proc bamres::resistor::value {type w l} {
-    variable xhigh_sheet
-    variable xhigh_dl
-    variable xhigh_head
-    variable xhigh_head_w
-    variable iso_sheet
-    variable iso_dl
-    variable iso_tref
-    variable iso_tc1
-    variable iso_tc2
-    variable temperature
-    set lu [expr {$l / 1000.0}]
-    set wu [expr {$w / 1000.0}]
-    if {$type eq "res_xhigh_po"} {
-        set weff [xhigh_widths $w]
-        set head [expr {$xhigh_head / ($weff + $xhigh_head_w)}]
-        return [expr {$xhigh_sheet * ($lu - $xhigh_dl) / $weff + 2.0 * $head}]
-    }
-    set dt [expr {$temperature - $iso_tref}]
-    return [expr {$iso_sheet * ($lu + $iso_dl) / $wu * (1.0 + $iso_tc1 * $dt + $iso_tc2 * $dt * $dt)}]
+    lassign [terms $type $w] slope offset
+    return [expr {$slope * $l / 1000.0 + $offset}]
 }
 
 # Model length in nm, on the 5 nm grid, for a resistance in ohms
 proc bamres::resistor::length {type w ohms} {
-    variable xhigh_sheet
-    variable xhigh_dl
-    variable xhigh_head
-    variable xhigh_head_w
-    variable iso_sheet
-    variable iso_dl
-    variable iso_tref
-    variable iso_tc1
-    variable iso_tc2
-    variable temperature
-    set wu [expr {$w / 1000.0}]
-    if {$type eq "res_xhigh_po"} {
-        set weff [xhigh_widths $w]
-        set head [expr {$xhigh_head / ($weff + $xhigh_head_w)}]
-        set lu [expr {($ohms - 2.0 * $head) * $weff / $xhigh_sheet + $xhigh_dl}]
-    } else {
-        set dt [expr {$temperature - $iso_tref}]
-        set scale [expr {1.0 + $iso_tc1 * $dt + $iso_tc2 * $dt * $dt}]
-        set lu [expr {$ohms * $wu / ($iso_sheet * $scale) - $iso_dl}]
-    }
-    return [expr {int(round($lu * 200.0)) * 5}]
+    lassign [terms $type $w] slope offset
+    return [expr {int(round(($ohms - $offset) / $slope * 200.0)) * 5}]
 }
 
 # Smallest model length in nm that the kit draws

@@ -1,6 +1,10 @@
 # Trim switch rows
 
 namespace eval bamres::switch {
+    variable w_min 420
+    variable w_max 20000
+    variable l_min 150
+    variable l_max 10000
     variable rail_space 340
     variable inverter_w 420
     variable inverter_l 150
@@ -206,8 +210,23 @@ proc bamres::switch::controls {cell row y} {
     set channel [bamres::device::channel_below $cell $pins $y]
     set labels {}
     dict for {net track} [dict get $channel tracks] {
-        lassign $track yc a b
-        lappend labels [list $net metal2 $a [expr {$yc - 140}] [expr {$a + 280}] [expr {$yc + 140}]]
+        lappend labels [bamres::device::track_label $net $track]
     }
     return [dict create shapes [dict get $channel shapes] labels $labels height [dict get $channel height]]
+}
+
+# Switch sizes of a cell's parameters in nm: nmos_w, pmos_w and switch_l,
+# at their minimum where left out
+proc bamres::switch::sizes {cell params} {
+    variable w_min
+    variable w_max
+    variable l_min
+    variable l_max
+    set sizes [list $w_min $w_min $l_min]
+    foreach key {nmos_w pmos_w switch_l} index {0 1 2} low [list $w_min $w_min $l_min] high [list $w_max $w_max $l_max] {
+        if {[dict exists $params $key]} {
+            lset sizes $index [bamres::length $cell $key [dict get $params $key] $low $high]
+        }
+    }
+    return $sizes
 }
