@@ -67,7 +67,7 @@ proc bamres::cap_trim::plan {cell params} {
         set k [string range $name 1 end]
         set copies [expr {$scaled ? (1 << $k) : 1}]
         for {set j 0} {$j < $copies} {incr j} {
-            lappend slices [dict create name ${k}_$j wn $wn wp $wp l $l x ${name}_bot y b bit trim$k]
+            lappend slices [dict create name ${k}_$j wn $wn wp $wp l $l x ${name}_bot y b bit trim$k on high]
         }
     }
     set probe [bamres::switch::row $cell $kind $slices 0 0]

@@ -17,8 +17,9 @@ namespace eval bamres::switch {
 # (vdd). A slice of kind tg is a transmission gate with the inverter that
 # drives its nfet, and one of kind n is one nfet to vss. The switched nodes
 # leave the top of the row on metal3 and the bits leave the bottom on metal1.
-# Each slice is a dict of its name, the sizes wn, wp and l in nm, and the
-# nets x, y (not for kind n) and bit. Returns shapes, devices, the row's width
+# Each slice is a dict of its name, the sizes wn, wp and l in nm, the nets
+# x, y (not for kind n) and bit, and for kind tg whether the gate is on while
+# the bit is high (on high) or, as by default, while it is low. Returns shapes, devices, the row's width
 # and height, the x of each slice's switched nodes on metal3 at the top of
 # the row, and each bit line as {net x}.
 proc bamres::switch::row {cell kind slices x0 y0} {
@@ -70,18 +71,29 @@ proc bamres::switch::row {cell kind slices x0 y0} {
         if {$kind eq "tg"} {
             set wp [dict get $slice wp]
 
-            # Transmission gate: the nfet's pad below the channel of li at
-            # the lower level, the pfet's at the upper level
+            # Transmission gate: the nfet's gate pad at the lower li level,
+            # the pfet's at the upper one. The inverter's input pad and the
+            # bit line take the level of the gate that the bit drives: the
+            # pfet's where the gate is on while the bit is low, the nfet's
+            # where it is on while the bit is high.
+            set on_high [expr {[dict exists $slice on] && [dict get $slice on] eq "high"}]
+            if {$on_high} {
+                lassign [list $low $up] bit_level bb_level
+            } else {
+                lassign [list $up $low] bit_level bb_level
+            }
             set reach [expr {$ndt - ($ndb + $wn) + 110}]
             set n [bamres::device::mos nfet $xg $ndb $wn $l up $reach]
             set p [bamres::device::mos pfet $xg $pdb $wp $l down]
             lappend shapes {*}[dict get $n shapes] {*}[dict get $p shapes]
 
-            # Inverter on one gate line, its pad at the upper level
+            # Inverter on one gate line, its pad at the level of the bit
             set xi [expr {$xg + $l + $sd_reach + $diff_space + $sd_reach}]
-            set reach [expr {($pdb - 485) - ($ndb + $inverter_w)}]
-            set ni [bamres::device::mos nfet $xi $ndb $inverter_w $inverter_l up $reach right]
-            set pi [bamres::device::mos pfet $xi $pdb $inverter_w $inverter_l down {} right]
+            set pad0 [expr {[lindex $bit_level 0] - 80}]
+            set ni [bamres::device::mos nfet $xi $ndb $inverter_w $inverter_l up \
+                    [expr {$pad0 - ($ndb + $inverter_w)}] right]
+            set pi [bamres::device::mos pfet $xi $pdb $inverter_w $inverter_l down \
+                    [expr {$pdb - ($pad0 + 330)}] right]
             lappend shapes {*}[dict get $ni shapes] {*}[dict get $pi shapes]
 
             # Sources of the inverter to the rails on li
@@ -90,22 +102,21 @@ proc bamres::switch::row {cell kind slices x0 y0} {
             lassign [dict get $pi left] a b c d
             lappend shapes [bamres::device::box locali $a $d $c [expr {$vdd_y + 290}]]
 
-            # Inverter output bb: drains joined on metal1, and li from the
-            # nfet gate of the transmission gate
+            # Inverter output bb: drains joined on metal1, and li to it from
+            # the gate pad at its level
             lassign [dict get $ni right] a b c d
             set bx [bamres::device::mid $a $c]
             lassign [dict get $pi right] e f g h
             lappend shapes [bamres::device::box metal1 [expr {$a - 30}] [expr {$b - 60}] [expr {$c + 30}] [expr {$h + 60}]]
             lassign [dict get $n pad] px0 py0 px1 py1
-            lappend shapes [bamres::device::box locali $px0 [lindex $low 0] [expr {$bx + 85}] [lindex $low 1]]
-            lappend shapes [bamres::device::box mcon [expr {$bx - 85}] [lindex $low 0] [expr {$bx + 85}] [lindex $low 1]]
+            lappend shapes [bamres::device::box locali $px0 [lindex $bb_level 0] [expr {$bx + 85}] [lindex $bb_level 1]]
+            lappend shapes [bamres::device::box mcon [expr {$bx - 85}] [lindex $bb_level 0] [expr {$bx + 85}] [lindex $bb_level 1]]
 
-            # Bit: li from the pfet gate through the inverter pad to the bit line
+            # Bit: li from the other gate pad through the inverter pad to the bit line
             set bit_x [expr {$c + 30 + 140 + 115}]
-            lassign [dict get $p pad] px0 py0 px1 py1
-            lappend shapes [bamres::device::box locali $px0 [lindex $up 0] [expr {$bit_x + 85}] [lindex $up 1]]
-            lappend shapes [bamres::device::box mcon [expr {$bit_x - 85}] [lindex $up 0] [expr {$bit_x + 85}] [lindex $up 1]]
-            set bit_top [expr {[lindex $up 1] + 60}]
+            lappend shapes [bamres::device::box locali $px0 [lindex $bit_level 0] [expr {$bit_x + 85}] [lindex $bit_level 1]]
+            lappend shapes [bamres::device::box mcon [expr {$bit_x - 85}] [lindex $bit_level 0] [expr {$bit_x + 85}] [lindex $bit_level 1]]
+            set bit_top [expr {[lindex $bit_level 1] + 60}]
 
             # Switched nodes on metal1 from the nfet to the pfet and up
             set ends {}
@@ -119,9 +130,10 @@ proc bamres::switch::row {cell kind slices x0 y0} {
             set bb bb$name
             set nx [dict get $slice x]
             set ny [dict get $slice y]
-            lappend devices [list XN$name [list $nx $bb $ny vss] sky130_fd_pr__nfet_01v8 \
+            lassign [expr {$on_high ? [list $bit $bb] : [list $bb $bit]}] n_gate p_gate
+            lappend devices [list XN$name [list $nx $n_gate $ny vss] sky130_fd_pr__nfet_01v8 \
                     [list w [bamres::um $wn] l [bamres::um $l]]]
-            lappend devices [list XP$name [list $nx $bit $ny vdd] sky130_fd_pr__pfet_01v8 \
+            lappend devices [list XP$name [list $nx $p_gate $ny vdd] sky130_fd_pr__pfet_01v8 \
                     [list w [bamres::um $wp] l [bamres::um $l]]]
             lappend devices [list XIN$name [list $bb $bit vss vss] sky130_fd_pr__nfet_01v8 \
                     [list w [bamres::um $inverter_w] l [bamres::um $inverter_l]]]

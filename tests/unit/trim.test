@@ -273,3 +273,52 @@ test trim-21 "stubs of one layer from opposite sides must keep their spacing" {
         [error_of {bamres::device::channel t {{p 0 up m3} {q 635 down m3}} 0}] \
         [error_of {bamres::device::channel t {{p 0 up m1} {q 0 down m3}} 0}]
 } {{no error} {bamres: t: channel stubs of p and q cross at x = 0 um} {no error} {bamres: t: channel stubs of p and q cross at x = 0 um} {no error}}
+
+# Every code of a cap_trim cell in ngspice .ac at 100 kHz, with a at 0.9 V
+# and b, where there is one, held at 0.9 V. An open bit still couples its
+# switch's junctions in series with its units, so each code must lie within
+# half a unit of code 0 plus the code times the unit, and full scale within
+# 2 % of 15 units.
+proc bank_codes {cell} {
+    set plan [plan_of $cell]
+    set ports [dict get $plan ports]
+    set deck [deck_header "$cell, every code"]
+    append deck ".include [file join $::root build spice $cell.spice]\n"
+    append deck "X1 $ports $cell\nVa a 0 dc 0.9 ac 1\nVss vss 0 0\n"
+    if {"b" in $ports} {append deck "Vb b 0 0.9\n"}
+    if {"vdd" in $ports} {append deck "Vdd vdd 0 1.8\n"}
+    for {set k 0} {$k < 4} {incr k} {append deck "Vt$k trim$k 0 0\n"}
+    append deck ".control\nset num_threads=1\n"
+    for {set code 0} {$code < 16} {incr code} {
+        for {set k 0} {$k < 4} {incr k} {
+            append deck "alter vt$k dc = [expr {($code >> $k) & 1 ? 1.8 : 0}]\n"
+        }
+        append deck "ac lin 1 1e5 1e5\nlet c$code = abs(imag(i(va)))/(2*pi*1e5)\nprint c$code\n"
+    }
+    append deck ".endc\n.end\n"
+    set values [ngspice_values [run_ngspice $cell-codes $deck]]
+    set side [expr {[dict get $plan unit_nm] / 1000.0 + 0.15}]
+    set unit [expr {2e-15 * $side * $side}]
+    set rows {}
+    for {set code 0} {$code < 16} {incr code} {lappend rows [dict get $values c$code]}
+    return [list $unit $rows]
+}
+
+foreach {number cell} {22 cap_trim_c3 23 cap_trim_gnd} {
+    test trim-$number "every code of $cell adds its units and connects with the bit high" {
+        lassign [bank_codes $cell] unit rows
+        set base [lindex $rows 0]
+        set bad {}
+        set code 0
+        foreach c $rows {
+            if {$code % 5 == 0} {
+                puts [format "  code %2d: %.2f fF, %.2f fF above code 0 for %.2f fF of units" \
+                        $code [expr {$c * 1e15}] [expr {($c - $base) * 1e15}] [expr {$code * $unit * 1e15}]]
+            }
+            if {abs($c - $base - $code * $unit) > 0.5 * $unit} {lappend bad $code}
+            incr code
+        }
+        if {abs([lindex $rows 15] / (15 * $unit) - 1.0) > 0.02} {lappend bad full}
+        set bad
+    } {}
+}
