@@ -9,16 +9,18 @@ BUILD ?= build
 MAGIC ?= magic
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 export PDK_ROOT
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 BAMRES := $(wildcard bamres/*.tcl) layout/build_cells.tcl
 AREAS := $(CELLS:%=$(BUILD)/area/%.area)
+RINGS := $(CELLS:%=$(BUILD)/rings/%.json)
 APT_PACKAGES := patch rsync tcllib
 VENV := $(BUILD)/venv
 
-.PHONY: all deps views layouts test check signoff areas pending lock clean
+.PHONY: all deps views layouts test check-rings check signoff areas pending lock clean
 
 all: deps layouts
 
@@ -37,6 +39,7 @@ deps: $(VENV)/.installed
 	    command -v $$tool >/dev/null || { echo "deps: $$tool is not on PATH"; exit 1; }; \
 	done
 	@test -f $(MAGICRC) || { echo "deps: no Magic set-up for kit $(KIT) under $(PDK_ROOT)"; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "deps: $(PYTHON_EXE) has no klayout module"; exit 1; }
 
 $(VENV)/.installed: requirements.txt
 	@echo "deps: Python venv in $(VENV)"
@@ -65,6 +68,10 @@ $(BUILD):
 test: views
 	@tclsh tests/run.tcl
 
+# Ring closure on the defining layers
+check-rings: views
+	@$(PYTHON_EXE) checks/ring_closure.py --gds $(BUILD)/gds $(RINGS)
+
 # Sign-off, and the build's areas against the sign-off report
 signoff: views
 	@$(SIGNOFF) run signoff/bamres.toml
@@ -83,6 +90,7 @@ check:
 	@$(call timed,$(MAKE) --no-print-directory deps,deps)
 	@$(call timed,$(MAKE) --no-print-directory layouts,layouts)
 	@$(call timed,$(MAKE) --no-print-directory test,test)
+	@$(call timed,$(MAKE) --no-print-directory check-rings,check-rings)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff); status=$$?; \
 	    $(MAKE) --no-print-directory pending; [ $$status = 0 ]
 	@$(call timed,$(MAKE) --no-print-directory areas,areas)

@@ -10,7 +10,7 @@ namespace eval bamres {
     variable grid_y 340
     variable mfg_grid 5
     variable kits {sky130A}
-    variable primitives {mim_array res_array res_trim cap_trim}
+    variable primitives {mim_array res_array res_trim cap_trim mos_pair ring abut}
     variable kit_checked {}
 }
 
@@ -223,8 +223,17 @@ proc bamres::place {plan halo {keepouts {}}} {
         lassign $unit index x y
         lappend units [list $index [expr {$x + $dx}] [expr {$y + $dy}]]
     }
+    set rings {}
+    if {[dict exists $plan rings]} {
+        foreach ring [dict get $plan rings] {
+            lassign $ring kind box
+            lassign $box a b c d
+            lappend rings [list $kind [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]]
+        }
+    }
     dict set plan labels $labels
     dict set plan units $units
+    dict set plan rings $rings
     dict set plan bbox [list 0 0 $width $height]
     dict set plan area_um2 [expr {$width * $height / 1.0e6}]
     return $plan
@@ -265,4 +274,7 @@ source [file join [file dirname [info script]] switch.tcl]
 source [file join [file dirname [info script]] res_array.tcl]
 source [file join [file dirname [info script]] res_trim.tcl]
 source [file join [file dirname [info script]] cap_trim.tcl]
+source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] mos_pair.tcl]
+source [file join [file dirname [info script]] abut.tcl]
 source [file join [file dirname [info script]] magic.tcl]

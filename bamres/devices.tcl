@@ -373,36 +373,6 @@ proc bamres::device::iso_end {x0 y w side shapes_name} {
     return $box
 }
 
-# Closed n-tap ring with li, in the band between an inner and an outer box
-# of an n-well ring
-proc bamres::device::ntap_ring {inner outer} {
-    variable tap_height
-    lassign $inner ix0 iy0 ix1 iy1
-    lassign $outer ox0 oy0 ox1 oy1
-    set side [expr {$ix0 - $ox0}]
-    set inset [expr {($side - $tap_height) / 10 * 5}]
-    set x0 [expr {$ox0 + $inset}]
-    set y0 [expr {$oy0 + $inset}]
-    set x1 [expr {$ox1 - $inset}]
-    set y1 [expr {$oy1 - $inset}]
-    set t $tap_height
-    set shapes {}
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $t}] $x0 [expr {$y1 - $t}] $x1 $y1 \
-            $x0 $y0 [expr {$x0 + $t}] $y1 [expr {$x1 - $t}] $y0 $x1 $y1] {
-        lappend shapes [box nsd $a $b $c $d]
-    }
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $t}] $x0 [expr {$y1 - $t}] $x1 $y1 \
-            $x0 $y0 [expr {$x0 + $t}] $y1 [expr {$x1 - $t}] $y0 $x1 $y1] {
-        lappend shapes [box locali [expr {$a + 120}] [expr {$b + 120}] [expr {$c - 120}] [expr {$d - 120}]]
-    }
-    # Contacts along each side, short of the corners
-    lappend shapes [box nsc [expr {$x0 + 120}] [expr {$y0 + 120}] [expr {$x1 - 120}] [expr {$y0 + 290}]]
-    lappend shapes [box nsc [expr {$x0 + 120}] [expr {$y1 - 290}] [expr {$x1 - 120}] [expr {$y1 - 120}]]
-    lappend shapes [box nsc [expr {$x0 + 120}] [expr {$y0 + 530}] [expr {$x0 + 290}] [expr {$y1 - 530}]]
-    lappend shapes [box nsc [expr {$x1 - 290}] [expr {$y0 + 530}] [expr {$x1 - 120}] [expr {$y1 - 530}]]
-    return [dict create shapes $shapes band [list $x0 $y0 $x1 $y1]]
-}
-
 # Channel whose top edge lies at y (below the pins that reach down into it)
 proc bamres::device::channel_below {cell pins y} {
     set height [dict get [channel $cell $pins 0] height]

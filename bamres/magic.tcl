@@ -50,7 +50,19 @@ proc bamres::outputs {cell build} {
     foreach kind {mag gds spice area} {
         lappend paths [file join $build $kind $cell.$kind]
     }
+    lappend paths [file join $build rings $cell.json]
     return $paths
+}
+
+# Rings that the cell's parameters ask for, with the box each guards, in um
+proc bamres::rings_text {cell rings} {
+    set items {}
+    foreach ring $rings {
+        lassign $ring kind box
+        set numbers [join [lmap value $box {um $value}] ", "]
+        lappend items "\{\"kind\": \"$kind\", \"box\": \[$numbers\]\}"
+    }
+    return "\{\"cell\": \"$cell\", \"rings\": \[[join $items {, }]\]\}\n"
 }
 
 # Draw one cell from its parameters and write its layout, netlist and area
@@ -88,6 +100,10 @@ proc bamres::make_cell {cell params build {source {}}} {
         puts -nonewline $channel [netlist_text $cell [dict get $plan ports] [dict get $plan devices] $source]
         close $channel
 
+        set channel [open [file join $scratch $cell.json] w]
+        puts -nonewline $channel [rings_text $cell [dict get $plan rings]]
+        close $channel
+
         lassign [dict get $plan bbox] x0 y0 x1 y1
         set line [area_line $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
         set channel [open [file join $scratch $cell.area] w]
@@ -118,6 +134,7 @@ proc bamres::make_cell {cell params build {source {}}} {
 # Build one cell from its parameter file
 proc bamres::build {path build {kit sky130A}} {
     set cell [cell_name $path]
+    set ::bamres::abut::folder [file dirname $path]
 
     # Remove an earlier build here too, because the kit or the file can fail
     # before make_cell is reached

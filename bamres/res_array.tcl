@@ -221,7 +221,7 @@ proc bamres::res_array::xhigh {cell names kinds w length} {
 proc bamres::res_array::iso {cell names kinds w length} {
     variable ring_gap
     namespace upvar ::bamres::device pw_space space pw_cap cap dnw_side dnw_side dnw_end dnw_end \
-            nw_outside nw_outside
+            nw_outside nw_outside tap_height tap_height
     set model [bamres::resistor::model res_iso_pw $w]
     set pitch [expr {$w + $space}]
     lassign [nets $names $kinds dnw] ends ports
@@ -251,9 +251,10 @@ proc bamres::res_array::iso {cell names kinds w length} {
     lappend shapes [bamres::device::box nwell $ox0 $iy1 $ox1 $oy1]
     lappend shapes [bamres::device::box nwell $ox0 $iy0 $ix0 $iy1]
     lappend shapes [bamres::device::box nwell $ix1 $iy0 $ox1 $iy1]
-    set ring [bamres::device::ntap_ring $inner $outer]
-    lappend shapes {*}[dict get $ring shapes]
-    lassign [dict get $ring band] bx0 by0 bx1 by1
+    set inset [expr {(($ix0 - $ox0 - $tap_height) / 10) * 5}]
+    set bx0 [expr {$ox0 + $inset}]
+    set by0 [expr {$oy0 + $inset}]
+    lappend shapes {*}[bamres::ring::tap ntap $bx0 $by0 [expr {$ox1 - $inset}] [expr {$oy1 - $inset}]]
 
     foreach kind $kinds end $ends {
         set x [expr {$i * $pitch}]
@@ -286,7 +287,15 @@ proc bamres::res_array::iso {cell names kinds w length} {
     lappend shapes {*}[dict get $high shapes]
 
     set labels [labels $ports [list $low $high] dnw [lindex $dummy_x 0] [expr {$by0 + 175}]]
-    return [dict create shapes $shapes labels $labels ports $ports devices $devices xs $xs]
+
+    # The n-well that the kit puts between the strips closes a ring around
+    # each strip, and the n-tap ring goes around them all
+    set rings {}
+    foreach x $xs {
+        lappend rings [list dnw [list $x 0 [expr {$x + $w}] $length]]
+    }
+    lappend rings [list ntap [list 0 0 $x_end $length]]
+    return [dict create shapes $shapes labels $labels ports $ports devices $devices xs $xs rings $rings]
 }
 
 # Labels of the resistor ends on their tracks, and of the tie net on the

@@ -40,6 +40,8 @@ proc files_of {build cell} {
         set path [file join $build $kind $cell.$kind]
         if {[file exists $path]} {lappend found $path}
     }
+    set path [file join $build rings $cell.json]
+    if {[file exists $path]} {lappend found $path}
     if {[file exists [file join $build scratch $cell]]} {
         lappend found [file join $build scratch $cell]
     }
@@ -107,3 +109,6 @@ apply {{} {
     }
     close $channel
 }}
+
+# Cells that other cells name are read from the project's folder
+set ::bamres::abut::folder [file join $::root cells]

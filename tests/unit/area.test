@@ -3,7 +3,10 @@
 set ::python [file join $::root build venv bin python]
 
 test area-1 "each built area is the width times height of its GDS, read by KLayout" {
-    set areas [lsort [glob -directory [file join $::root build area] *.area]]
+    set areas {}
+    foreach path [lsort [glob -directory [file join $::root cells] *.tcl]] {
+        lappend areas [file join $::root build area [file rootname [file tail $path]].area]
+    }
     set gds {}
     foreach path $areas {
         lappend gds [file join $::root build gds [file rootname [file tail $path]].gds]
@@ -20,7 +23,7 @@ test area-1 "each built area is the width times height of its GDS, read by KLayo
             lappend bad $cell
         }
     }
-    list [expr {[llength $areas] == [llength [glob -directory [file join $::root cells] *.tcl]]}] $bad
+    list [expr {[llength $areas] > 0}] $bad
 } {1 {}}
 
 proc area_check {report args} {

@@ -13,20 +13,20 @@ test build-1 "mim_small builds, and its area is the one worked out from the rule
     # Rows: two units with three 2.04 um channels, dummy rows of 2 um and
     # their 0.55 um tabs, so 21.22 + 1.34 = 22.56 um, snapped to 67 x 0.34 = 22.78 um.
     list $status [llength [files_of $::scratch_build mim_small]] $lines [format %.4f [expr {24.84 * 22.78}]]
-} {0 4 {{bamres: built mim_small width_um 24.84 height_um 22.78 area_um2 565.8552}} 565.8552}
+} {0 5 {{bamres: built mim_small width_um 24.84 height_um 22.78 area_um2 565.8552}} 565.8552}
 
 test build-2 "a failed rebuild removes the cell's earlier files" {
     set before [llength [files_of $::scratch_build mim_small]]
     lassign [run_magic $::scratch_build nokit [file join $::root cells mim_small.tcl]] status lines
     list $before $status $lines [files_of $::scratch_build mim_small]
-} {4 1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}
+} {5 1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}
 
 # Each bad case must give one error line, exit 1 and leave no file
 foreach {name expected} {
     bad_missing_key {bamres: bad_missing_key: missing key 'unit'}
     bad_not_numeric {bamres: bad_not_numeric: unit = 'five' is not a number}
     bad_off_grid {bamres: bad_off_grid: unit = 5.0025 um is off the 0.005 um manufacturing grid}
-    bad_unknown_primitive {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array, res_array, res_trim, cap_trim)}
+    bad_unknown_primitive {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array, res_array, res_trim, cap_trim, mos_pair, ring, abut)}
     bad_off_centre {bamres: bad_off_centre: the centroid of ca lies 1.055 unit pitches from the array centre (at most 0.01)}
     bad_zero_bits {bamres: bad_zero_bits: bits = '0' must be a whole number from 1 to 6}
     bad_short_unit {bamres: bad_short_unit: a unit of 12000 ohm gives legs 0.465 um long, below the kit's minimum of 0.5 um}
@@ -47,22 +47,22 @@ test build-garbled "a garbled parameter file fails with one clear line and no fi
 
 test build-nokit "the kit nokit fails with one clear line and no files, for every primitive" {
     set results {}
-    foreach cell {mim_c3 res_in_dac res_trim_small cap_trim_gnd} {
+    foreach cell {mim_c3 res_in_dac res_trim_small cap_trim_gnd pair_small ring_dnw abut_pairs} {
         lassign [run_magic $::scratch_build nokit [file join $::root cells $cell.tcl]] status lines
         lappend results [list $status $lines [files_of $::scratch_build $cell]]
     }
     lsort -unique $results
 } {{1 {{bamres: kit 'nokit' is not supported (supported: sky130A)}} {}}}
 
-test build-3 "every new primitive builds a cell into its four files" {
+test build-3 "every primitive builds a cell into its five files" {
     set results {}
-    foreach cell {res_in_dac res_trim_small cap_trim_gnd} {
+    foreach cell {res_in_dac res_trim_small cap_trim_gnd pair_small ring_dnw abut_pairs} {
         lassign [run_magic $::scratch_build sky130A [file join $::root cells $cell.tcl]] status lines
         set built [llength [files_of $::scratch_build $cell]]
         lappend results [list $status $built]
     }
     set results
-} {{0 4} {0 4} {0 4}}
+} {{0 5} {0 5} {0 5} {0 5} {0 5} {0 5}}
 
 test build-nocells "a build that names no parameter file fails" {
     run_magic $::scratch_build sky130A

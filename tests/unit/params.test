@@ -20,7 +20,7 @@ test params-4 "a file without a primitive is refused" {
 test params-5 "an unknown primitive is refused" {
     set path [file join $::cases bad_unknown_primitive.tcl]
     error_of {bamres::plan bad_unknown_primitive [bamres::read_params $path]}
-} {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array, res_array, res_trim, cap_trim)}
+} {bamres: bad_unknown_primitive: unknown primitive 'mim_grid' (known: mim_array, res_array, res_trim, cap_trim, mos_pair, ring, abut)}
 
 test params-6 "a missing key is refused" {
     set path [file join $::cases bad_missing_key.tcl]

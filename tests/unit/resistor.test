@@ -38,10 +38,10 @@ test resistor-6 "a resistance must be a positive number" {
 # Values of res_xhigh_po strips from ngspice on the combined library, at tt
 # and 27 C with 0.1 V across, against the card's formula
 test resistor-7 "res_xhigh_po values agree with ngspice within 0.2 %" {
-    set cases {350 13600 690 31700 1410 67700 2850 20000 5730 20000}
+    set strips {350 13600 690 31700 1410 67700 2850 20000 5730 20000}
     set deck [deck_header "res_xhigh_po strips"]
     set i 0
-    foreach {w l} $cases {
+    foreach {w l} $strips {
         append deck "X$i n$i 0 0 [bamres::resistor::model res_xhigh_po $w] l=[bamres::um $l]\n"
         append deck "V$i n$i 0 0.1\n"
         incr i
@@ -52,7 +52,7 @@ test resistor-7 "res_xhigh_po values agree with ngspice within 0.2 %" {
     set values [ngspice_values [run_ngspice resistor-7 $deck]]
     set errors {}
     set k 0
-    foreach {w l} $cases {
+    foreach {w l} $strips {
         set hand [bamres::resistor::value res_xhigh_po $w $l]
         set simulated [dict get $values r$k]
         puts [format "  w %s um l %s um: card %.1f ohm, ngspice %.1f ohm" [bamres::um $w] [bamres::um $l] $hand $simulated]
@@ -92,9 +92,9 @@ miss_test resistor-iso-combined "res_iso_pw divides correctly in the combined li
 test resistor-8 "res_iso_pw values agree with the kit's ngspice library within 0.5 %" {
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
     set deck "* res_iso_pw strips\n.lib $lib tt\n.temp 27\n"
-    set cases {2650 69665 5300 30000}
+    set strips {2650 69665 5300 30000}
     set i 0
-    foreach {w l} $cases {
+    foreach {w l} $strips {
         append deck "X$i n$i 0 0 sky130_fd_pr__res_iso_pw w=[bamres::um $w] l=[bamres::um $l]\nV$i n$i 0 0.1\n"
         incr i
     }
@@ -104,7 +104,7 @@ test resistor-8 "res_iso_pw values agree with the kit's ngspice library within 0
     set values [ngspice_values [run_ngspice resistor-8 $deck]]
     set errors {}
     set k 0
-    foreach {w l} $cases {
+    foreach {w l} $strips {
         set hand [bamres::resistor::value res_iso_pw $w $l]
         set simulated [dict get $values r$k]
         puts [format "  w %s um l %s um: card %.1f ohm, ngspice %.1f ohm" [bamres::um $w] [bamres::um $l] $hand $simulated]

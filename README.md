@@ -2,7 +2,7 @@
 
 BAMRES is a Tcl library of Magic layout primitives for the sky130A kit, and the second-order continuous-time delta-sigma modulator with a single-OTA resonator loop filter that is laid out with it, for a microphone interface on a die that is short of space. Each primitive draws a cell from a small parameter file and writes that cell's SPICE subcircuit from the same parameters, so LVS compares two independent descriptions.
 
-This release holds the library core and four primitives: the common-centroid MIM array, the interdigitated resistor array, and the binary-weighted R and C trim banks. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
+This release holds the library core and its six primitives: the common-centroid MIM array, the interdigitated resistor array, the binary-weighted R and C trim banks, the common-centroid transistor pair, and the tap and deep n-well rings, with the check that proves every ring closed. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -11,9 +11,9 @@ You need two commands.
 | Command | What it does |
 |---|---|
 | `make` | Installs what is missing (the Debian packages `patch`, `rsync` and `tcllib`, and a Python venv in `build/venv` from `requirements.txt`), then builds every cell of `cells/` into `build/` and prints the area of each. |
-| `make check` | Runs `make`, the unit tests, `signoff run signoff/bamres.toml`, and the comparison of the built areas with the sign-off report, then prints `signoff/pending`. It prints the wall time of each step. |
+| `make check` | Runs `make`, the unit tests, the ring check, `signoff run signoff/bamres.toml`, and the comparison of the built areas with the sign-off report, then prints `signoff/pending`. It prints the wall time of each step. |
 
-The project also needs these tools, which `make` checks for but does not install: Magic 8.3, Netgen, KLayout, ngspice, the sky130A kit under `PDK_ROOT` (`/opt/pdk` when unset), and `signoff`, the sign-off command. `signoff run` judges what the build made: the kit's DRC and LVS, parasitic extraction, the benches and the specification table. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the design is not signed off.
+The project also needs these tools, which `make` checks for but does not install: Magic 8.3, Netgen, KLayout with its Python module at `PYTHON_EXE`, ngspice, the sky130A kit under `PDK_ROOT` (`/opt/pdk` when unset), and `signoff`, the sign-off command. `signoff run` judges what the build made: the kit's DRC and LVS, parasitic extraction, the benches and the specification table. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the design is not signed off.
 
 CI runs `.ci/run`, which runs `make check` with an empty `HOME`.
 
@@ -29,6 +29,7 @@ A build writes these files.
 | `build/gds/NAME.gds` | the same layout in GDS |
 | `build/spice/NAME.spice` | the subcircuit, written from the parameters |
 | `build/area/NAME.area` | width, height and bounding-box area in µm |
+| `build/rings/NAME.json` | the rings that the parameters ask for, each with the box it guards, in µm |
 
 The outline of every cell starts at the origin and lies on the BAMRES grid of 0.46 µm by 0.34 µm, the track pitches of `sky130_fd_sc_hd`. Every shape stays 0.67 µm inside the outline, and deep n-well 3.83 µm, so two cells placed edge to edge keep the kit's spacing rules.
 
@@ -137,6 +138,58 @@ The resistance is the fixed part plus the code times the unit, plus the on-resis
 
 The capacitance is the code times the unit. With `scaled`, every unit sees the same switch resistance, so the bank's time constant does not depend on the code. In the `series` form the bottom plates and their parasitic capacitance sit on the switch side, so you connect `b` to the node of lower impedance (for C3, the OTA output). A transmission gate at 0.9 V is weak, so a `series` bank needs wide gates. The switch row lies under the array where it fits, and to the right of the buses where it does not.
 
+### Transistor pair
+
+`mos_pair` draws two to four devices of `nfet_01v8` or `pfet_01v8` as equal one-finger units in the rows of a pattern, with dummy units at both ends of every row, inside the body's tap ring: a p-tap ring for nfets, and an n-tap ring in n-well for pfets.
+
+| Key | Meaning |
+|---|---|
+| `type` | `nfet_01v8` or `pfet_01v8` |
+| `w`, `l` | width and length of one unit, at least 0.42 µm and 0.15 µm |
+| `devices` | names of the devices, two to four |
+| `nets` | the drain, gate and source net of each device, as `NAME {d NET g NET s NET}`; a terminal left out is the net NAME_d, NAME_g or NAME_s |
+| `pattern` | one string of letters for each row, top row first, as for `mim_array` |
+| `dummies` | dummy units at each end of a row, 1 to 4, 1 when left out |
+| `tolerance` | how far a centroid may lie from the centre, in unit pitches, 0.01 when left out |
+
+The default tolerance asks for a common centroid, as in `ABBA` or `ABBA`/`BAAB`. An interdigitated pattern such as `ABAB` needs a tolerance of 0.5. Devices that share a net are joined by it, so a mirror gives both devices the net of the gate and of the source, and a diode-connected device gives its drain the gate's net.
+
+| Port | Layer | Description |
+|---|---|---|
+| each net of `nets` | metal2, or metal1 | on its track, or on the top of its bus where several channels carry it |
+| `body` | metal1 | the tap ring, the bulk of every unit and every terminal of the dummies |
+
+Sources and drains fall on metal1 into the channel below their row, and gates rise into the channel above it from a stub in the gap between two units. A net that several channels carry runs on a metal1 bus to the right of the units. Units stand 0.83 µm apart, so the gate stubs keep clear of the source and drain stubs, and a unit takes `l` plus 1.41 µm along the row.
+
+### Rings
+
+`ring` draws a closed ring of one kind around an empty box, or around the cell of another parameter file, which it draws inside.
+
+| Key | Meaning |
+|---|---|
+| `kind` | `ptap` (p-tap in the substrate), `ntap` (n-tap in an n-well that covers the box), or `dnw` |
+| `box` | width and height of the empty box in µm, at least 1 µm each |
+| `around` | a cell of the same folder to draw inside, instead of `box` |
+| `net` | the ring's port, `vss`, `vdd` or `dnw` by kind when left out |
+
+A tap ring is 0.41 µm wide, with contacts along each side and li all round. A `dnw` ring paints the box p-well, puts the hole of an n-well ring 0.5 µm beyond it, and lets the deep n-well reach 1.03 µm under that ring, while the n-well reaches 0.4 µm beyond the deep n-well. A closed n-tap ring runs in the middle of the n-well ring. The p-well inside needs its own tap, which a `mos_pair` of nfets brings with its body ring.
+
+### Abutment
+
+`abut` places the cells of other parameter files of the same folder side by side, their outlines touching, and flattens them into one cell. Its key `cells` names them. Every net, port and instance takes the name of its cell as a prefix, so the cells stay apart in the netlist unless the level above joins them.
+
+### Ring closure
+
+`make check-rings` runs `checks/ring_closure.py` with KLayout's Python (`PYTHON_EXE`, `/opt/eda/bin/python3` when unset) on every `build/rings/NAME.json` and its GDS. It tests each ring on its defining layer alone, because an open ring is still one net in LVS and metal over a cut hides nothing from extraction.
+
+| Kind | Defining layer | Passes where |
+|---|---|---|
+| `ptap` | tap (65/44) and psdm (94/20) | one merged polygon has a hole that contains the guarded box |
+| `ntap` | tap (65/44) and nsdm (93/44) | as for `ptap` |
+| `dnw` | n-well (64/20) | an n-well polygon has a hole that contains the box, and covers the whole edge of the deep n-well (64/18) under the box |
+
+Metal and li never count. A missing or unreadable GDS or ring file, a missing layer, or a ring that the parameters ask for and the layout lacks fails the check, which prints one line for each ring and exits 1. Between `res_iso_pw` strips the kit draws n-well, so each strip of a `res_iso_pw` array has its own closed n-well ring, and the array's n-tap ring goes around them all.
+
 ### Cells of this release
 
 The values are starting points of the sizing study, which rewrites them. The areas come from `make layouts`, and `make check` compares them with `CELL.area_um2` of the sign-off report. Resistances are from the kit's cards at the typical corner and 27 °C, as the unit tests `trim-1` and `trim-5` print them, and capacitances from the kit's area formula.
@@ -153,6 +206,11 @@ The values are starting points of the sizing study, which rewrites them. The are
 | `cap_trim_c3` | trim bank of C3,D, `series`, 6.4 µm units, one 4 µm gate for each bit | code × 85.8 fF | 38.18 × 66.3 | 2,531.3 |
 | `cap_trim_c1` | trim bank of C1, `series`, 22.75 µm units, a 4 µm gate for each unit | code × 1.049 pF | 87.4 × 147.9 | 12,926.5 |
 | `cap_trim_gnd` | grounded bank of 5 µm units, a 0.42 µm nfet for each unit | code × 53.0 fF | 34.04 × 49.98 | 1,701.3 |
+| `pair_ota_in` | OTA input pair, nfets of 10 µm by 4 µm, four units a side, ABBA/BAAB, p-tap ring | 160 µm² of gate a side | 40.02 × 31.28 | 1,251.8 |
+| `mirror_load` | 1:1 pfet mirror of 4 µm by 2 µm units, ABBA, n-tap ring | 2 units a side | 25.3 × 10.88 | 275.3 |
+| `pair_small` | nfet pair of 2 µm by 1 µm units, ABBA, p-tap ring | 2 units a side | 18.4 × 9.52 | 175.2 |
+| `ring_dnw` | `dnw` ring around `pair_small` | | 29.44 × 20.4 | 600.6 |
+| `abut_pairs` | `pair_ota_in` and `mirror_load` edge to edge | | 65.32 × 31.28 | 2,043.2 |
 
 C1 is drawn as two halves so that the block can connect them anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics.
 
@@ -172,5 +230,8 @@ A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`.
 |---|---|---|
 | `mim_spacing` | `tests/faults/mim_spacing.patch`, units on a shared plate 0.70 µm apart | `drc` |
 | `trim_msb_open` | `tests/faults/trim_msb_open.patch`, the MSB bus of `cap_trim_c1` left off its channel in the layout | `lvs` of `cap_trim_c1` |
+| `ring_gap_full` | `tests/faults/ring_gap_full.patch`, every tap ring cut through in tap, contact and li | `make check-rings` |
+| `ring_gap_diffusion` | `tests/faults/ring_gap_diffusion.patch`, every tap ring's diffusion cut under a continuous li strap | `make check-rings` |
+| `ring_gap_nwell` | `tests/faults/ring_gap_nwell.patch`, the n-well of every deep n-well ring cut | `make check-rings` |
 
 The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`.
