@@ -168,13 +168,14 @@ proc bamres::device::via2 {x y} {
     return $shapes
 }
 
-# res_xhigh_po strip: x0 is the left edge, y0 the bottom of the body and
-# length the model's l. Returns shapes and the metal1 pad of each end.
-proc bamres::device::xres_strip {x0 y0 w length} {
+# Poly resistor strip, res_xhigh_po on layer xres or res_high_po on ppres:
+# x0 is the left edge, y0 the bottom of the body and length the model's l.
+# Returns shapes and the metal1 pad of each end.
+proc bamres::device::xres_strip {x0 y0 w length {layer xres}} {
     variable xpc_length
     variable body_offset
     set y1 [expr {$y0 + $length - $body_offset}]
-    set shapes [list [box xres $x0 $y0 [expr {$x0 + $w}] $y1]]
+    set shapes [list [box $layer $x0 $y0 [expr {$x0 + $w}] $y1]]
     set bottom [xres_end $x0 [expr {$y0 - $xpc_length}] $w shapes]
     set top [xres_end $x0 $y1 $w shapes]
     return [dict create shapes $shapes bottom $bottom top $top]
@@ -198,11 +199,11 @@ proc bamres::device::xres_end {x0 y0 w shapes_name} {
     return $pad
 }
 
-# Serpentine of res_xhigh_po: legs of body height h from x0, y0, turning
-# alternately at the top and the bottom. Magic counts each turn as the strip
-# width plus the gap, so the model's l is the legs, the turns and 0.16 um.
-# Returns shapes, the model's l, and the metal1 pads of the two ends.
-proc bamres::device::serpentine {x0 y0 w h legs} {
+# Serpentine of a poly resistor on layer: legs of body height h from x0, y0,
+# turning alternately at the top and the bottom. Magic counts each turn as
+# the strip width plus the gap, so the model's l is the legs, the turns and
+# 0.16 um. Returns shapes, the model's l, and the metal1 pads of the ends.
+proc bamres::device::serpentine {x0 y0 w h legs {layer xres}} {
     variable xres_space
     variable body_offset
     variable xpc_length
@@ -211,12 +212,12 @@ proc bamres::device::serpentine {x0 y0 w h legs} {
     set y1 [expr {$y0 + $h}]
     for {set i 0} {$i < $legs} {incr i} {
         set x [expr {$x0 + $i * $pitch}]
-        lappend shapes [box xres $x $y0 [expr {$x + $w}] $y1]
+        lappend shapes [box $layer $x $y0 [expr {$x + $w}] $y1]
         if {$i < $legs - 1} {
             if {$i % 2 == 0} {
-                lappend shapes [box xres $x $y1 [expr {$x + $pitch + $w}] [expr {$y1 + $w}]]
+                lappend shapes [box $layer $x $y1 [expr {$x + $pitch + $w}] [expr {$y1 + $w}]]
             } else {
-                lappend shapes [box xres $x [expr {$y0 - $w}] [expr {$x + $pitch + $w}] $y0]
+                lappend shapes [box $layer $x [expr {$y0 - $w}] [expr {$x + $pitch + $w}] $y0]
             }
         }
     }

@@ -15,7 +15,7 @@ proc bamres::draw {plan} {
     # Paint wells before diffusion, because n-well painted over a diffusion
     # turns it into the other type, and contacts last, so that none is
     # painted over
-    set order {dnwell nwell pwell rpw ndiff pdiff psd nsd poly xres locali metal1 metal2
+    set order {dnwell nwell pwell rpw ndiff pdiff psd nsd poly xres ppres locali metal1 metal2
         metal3 mimcap metal4 ndc pdc psc nsc pc xpc mcon via1 via2 mimcc via3}
     foreach shape [dict get $plan shapes] {
         if {[lindex $shape 0] ni $order} {

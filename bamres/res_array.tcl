@@ -84,8 +84,8 @@ proc bamres::res_array::plan {cell params} {
 
     # Strips left to right, dummies at both ends
     set kinds [concat [lrepeat $dummies -1] $order [lrepeat $dummies -1]]
-    if {$type eq "res_xhigh_po"} {
-        set plan [xhigh $cell $names $kinds $w $length]
+    if {$type ne "res_iso_pw"} {
+        set plan [xhigh $cell $names $kinds $type $w $length]
         set keepouts {}
     } else {
         set plan [iso $cell $names $kinds $w $length]
@@ -151,12 +151,13 @@ proc bamres::res_array::nets {names kinds tie} {
     return [list $ends $ports]
 }
 
-# res_xhigh_po strips between a channel and a p-tap below them and above
-proc bamres::res_array::xhigh {cell names kinds w length} {
+# Poly resistor strips between a channel and a p-tap below them and above
+proc bamres::res_array::xhigh {cell names kinds type w length} {
     variable tap_gap
     namespace upvar ::bamres::device xres_space space xpc_length xpc body_offset offset \
             tap_height tap_height
-    set model [bamres::resistor::model res_xhigh_po $w]
+    set model [bamres::resistor::model $type $w]
+    set layer [bamres::resistor::layer $type]
     set pitch [expr {$w + $space}]
     set body [expr {$length - $offset}]
     lassign [nets $names $kinds vss] ends ports
@@ -172,7 +173,7 @@ proc bamres::res_array::xhigh {cell names kinds w length} {
     foreach kind $kinds end $ends {
         set x [expr {$i * $pitch}]
         lappend xs $x
-        set strip [bamres::device::xres_strip $x 0 $w $length]
+        set strip [bamres::device::xres_strip $x 0 $w $length $layer]
         lappend shapes {*}[dict get $strip shapes]
         set xc [bamres::device::mid $x [expr {$x + $w}]]
         lassign $end net_bottom net_top

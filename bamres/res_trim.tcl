@@ -1,7 +1,8 @@
 # Binary-weighted resistor trim chain
 
 namespace eval bamres::res_trim {
-    variable keys {primitive width bits unit fixed nmos_w pmos_w switch_l}
+    variable keys {primitive type width bits unit fixed nmos_w pmos_w switch_l}
+    variable types {res_xhigh_po res_high_po}
     variable halo 670
     variable bits_max 6
     variable tap_gap 480
@@ -9,6 +10,7 @@ namespace eval bamres::res_trim {
 
 proc bamres::res_trim::plan {cell params} {
     variable keys
+    variable types
     variable halo
     variable bits_max
     variable tap_gap
@@ -17,11 +19,20 @@ proc bamres::res_trim::plan {cell params} {
 
     # Read parameters
     bamres::check_keys $cell $params $keys
+    set type res_xhigh_po
+    if {[dict exists $params type]} {
+        set type [dict get $params type]
+        bamres::resistor::check_type $cell $type
+        if {$type ni $types} {
+            bamres::fail "$cell: a trim chain is drawn in [join $types { or }], not $type"
+        }
+    }
+    set layer [bamres::resistor::layer $type]
     set w 350
     if {[dict exists $params width]} {
         set w [bamres::length $cell width [dict get $params width]]
     }
-    bamres::resistor::check_width $cell res_xhigh_po $w
+    bamres::resistor::check_width $cell $type $w
     set bits [bamres::require $cell $params bits]
     if {![string is integer -strict $bits] || $bits < 1 || $bits > $bits_max} {
         bamres::fail "$cell: bits = '$bits' must be a whole number from 1 to $bits_max"
@@ -40,7 +51,7 @@ proc bamres::res_trim::plan {cell params} {
     # segment gets its own leg height so that its value is exactly 2^k units
     # on the grid despite its turns.
     set pitch [expr {$w + $space}]
-    set minimum [bamres::resistor::minimum res_xhigh_po]
+    set minimum [bamres::resistor::minimum $type]
     set segments {}
     for {set k 0} {$k < $bits} {incr k} {
         set legs [expr {2 << $k}]
@@ -55,7 +66,7 @@ proc bamres::res_trim::plan {cell params} {
     set heights {}
     foreach segment $segments {
         lassign $segment name legs target
-        set total [bamres::resistor::length res_xhigh_po $w $target]
+        set total [bamres::resistor::length $type $w $target]
         set h [expr {($total - $offset - ($legs - 1) * $pitch) / $legs}]
         set h [expr {($h / 5) * 5}]
         if {$h < $minimum} {
@@ -81,23 +92,23 @@ proc bamres::res_trim::plan {cell params} {
     set shapes {}
     set devices {}
     set pins {}
-    set model [bamres::resistor::model res_xhigh_po $w]
+    set model [bamres::resistor::model $type $w]
     set x 0
     set dummy_x {}
     set dummy_pads {}
-    add_dummy $x $w $h_max $model shapes devices dummy_x dummy_pads
+    add_dummy $x $w $h_max $model $layer shapes devices dummy_x dummy_pads
     set x [expr {$x + 2 * $pitch}]
     set values {}
     set index 0
     foreach segment $segments h $heights {
         lassign $segment name legs target
-        set serpentine [bamres::device::serpentine $x 0 $w $h $legs]
+        set serpentine [bamres::device::serpentine $x 0 $w $h $legs $layer]
         lappend shapes {*}[dict get $serpentine shapes]
         set length [dict get $serpentine length]
         set from [lindex $nodes $index]
         set to [lindex $nodes [expr {$index + 1}]]
         lappend devices [list XR$name [list $from $to vss] $model [list l [bamres::um $length]]]
-        lappend values [bamres::resistor::value res_xhigh_po $w $length]
+        lappend values [bamres::resistor::value $type $w $length]
         foreach end {first last} net [list $from $to] {
             lassign [dict get $serpentine $end] a b c d
             lappend pins [list $net [bamres::device::mid $a $c] up m1 $b]
@@ -105,7 +116,7 @@ proc bamres::res_trim::plan {cell params} {
         set x [expr {$x + $legs * $pitch}]
         incr index
     }
-    add_dummy $x $w $h_max $model shapes devices dummy_x dummy_pads
+    add_dummy $x $w $h_max $model $layer shapes devices dummy_x dummy_pads
     set x_end [expr {$x + $pitch + $w}]
 
     # Switch row below the channel, its left rail pad under the first dummy
@@ -162,9 +173,9 @@ proc bamres::res_trim::plan {cell params} {
 }
 
 # Dummy pair of legs with both ends at the bottom, shorted to vss
-proc bamres::res_trim::add_dummy {x w h model shapes_name devices_name xs_name pads_name} {
+proc bamres::res_trim::add_dummy {x w h model layer shapes_name devices_name xs_name pads_name} {
     upvar 1 $shapes_name shapes $devices_name devices $xs_name xs $pads_name pads
-    set dummy [bamres::device::serpentine $x 0 $w $h 2]
+    set dummy [bamres::device::serpentine $x 0 $w $h 2 $layer]
     lappend shapes {*}[dict get $dummy shapes]
     lappend xs [bamres::device::mid $x [expr {$x + $w}]]
     lappend pads [list [dict get $dummy first] [dict get $dummy last]]

@@ -1,6 +1,6 @@
 # A resistor type that res_array does not draw
 primitive res_array
-type res_high_po
+type res_generic_po
 width 0.35
 resistors {ra rb}
 value 100000

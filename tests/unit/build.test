@@ -30,7 +30,7 @@ foreach {name expected} {
     bad_off_centre {bamres: bad_off_centre: the centroid of ca lies 1.055 unit pitches from the array centre (at most 0.01)}
     bad_zero_bits {bamres: bad_zero_bits: bits = '0' must be a whole number from 1 to 6}
     bad_short_unit {bamres: bad_short_unit: a unit of 12000 ohm gives legs 0.465 um long, below the kit's minimum of 0.5 um}
-    bad_resistor_type {bamres: bad_resistor_type: unknown resistor type 'res_high_po' (known: res_xhigh_po, res_iso_pw)}
+    bad_resistor_type {bamres: bad_resistor_type: unknown resistor type 'res_generic_po' (known: res_xhigh_po, res_high_po, res_iso_pw)}
 } {
     test build-$name "the case $name fails with one clear line and no files" {
         set path [file join $::cases $name.tcl]

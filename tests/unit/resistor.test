@@ -2,8 +2,8 @@
 
 test resistor-1 "model names follow the type and width" {
     list [bamres::resistor::model res_xhigh_po 350] [bamres::resistor::model res_xhigh_po 5730] \
-        [bamres::resistor::model res_iso_pw 2650]
-} {sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__res_xhigh_po_5p73 sky130_fd_pr__res_iso_pw}
+        [bamres::resistor::model res_high_po 690] [bamres::resistor::model res_iso_pw 2650]
+} {sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__res_xhigh_po_5p73 sky130_fd_pr__res_high_po_0p69 sky130_fd_pr__res_iso_pw}
 
 test resistor-2 "a length found for a value gives that value within one grid step" {
     set results {}
@@ -27,8 +27,8 @@ test resistor-4 "res_iso_pw is at least 2.65 um wide" {
 } {{} {bamres: t: res_iso_pw must be at least 2.65 um wide, not 2.645 um}}
 
 test resistor-5 "an unknown resistor type is refused" {
-    error_of {bamres::resistor::check_type t res_high_po}
-} {bamres: t: unknown resistor type 'res_high_po' (known: res_xhigh_po, res_iso_pw)}
+    error_of {bamres::resistor::check_type t res_generic_po}
+} {bamres: t: unknown resistor type 'res_generic_po' (known: res_xhigh_po, res_high_po, res_iso_pw)}
 
 test resistor-6 "a resistance must be a positive number" {
     list [error_of {bamres::resistor::ohms t unit 0}] [error_of {bamres::resistor::ohms t unit 1k}] \
@@ -61,6 +61,31 @@ test resistor-7 "res_xhigh_po values agree with ngspice within 0.2 %" {
     }
     set errors
 } {1 1 1 1 1}
+
+test resistor-9 "res_high_po values agree with ngspice within 0.2 %" {
+    set strips {350 20000 690 96000 1410 40000}
+    set deck [deck_header "res_high_po strips"]
+    set i 0
+    foreach {w l} $strips {
+        append deck "X$i n$i 0 0 [bamres::resistor::model res_high_po $w] l=[bamres::um $l]\n"
+        append deck "V$i n$i 0 0.1\n"
+        incr i
+    }
+    append deck ".control\nset num_threads=1\nop\n"
+    for {set k 0} {$k < $i} {incr k} {append deck "let r$k = -0.1/i(v$k)\nprint r$k\n"}
+    append deck ".endc\n.end\n"
+    set values [ngspice_values [run_ngspice resistor-9 $deck]]
+    set errors {}
+    set k 0
+    foreach {w l} $strips {
+        set hand [bamres::resistor::value res_high_po $w $l]
+        set simulated [dict get $values r$k]
+        puts [format "  w %s um l %s um: card %.1f ohm, ngspice %.1f ohm" [bamres::um $w] [bamres::um $l] $hand $simulated]
+        lappend errors [expr {abs($simulated / $hand - 1.0) < 0.002}]
+        incr k
+    }
+    set errors
+} {1 1 1}
 
 # The combined library gives res_iso_pw two pw2dn diodes whose series
 # resistance is 0.9 nOhm over the area, and ngspice 45 then loses the small

@@ -177,8 +177,8 @@ test trim-12 "res_array takes one to four dummies at each end, and two to four r
 
 test trim-13 "res_array rejects a pattern off the centroid and an unknown type" {
     list [error_of {bamres::plan t {primitive res_array width 0.35 resistors {a b} value 100000 pattern AABB}}] \
-        [error_of {bamres::plan t {primitive res_array type res_high_po width 0.35 resistors {a b} value 100000 pattern ABBA}}]
-} {{bamres: t: the centroid of a lies 1.000 unit pitches from the array centre (at most 0.01)} {bamres: t: unknown resistor type 'res_high_po' (known: res_xhigh_po, res_iso_pw)}}
+        [error_of {bamres::plan t {primitive res_array type res_generic_po width 0.35 resistors {a b} value 100000 pattern ABBA}}]
+} {{bamres: t: the centroid of a lies 1.000 unit pitches from the array centre (at most 0.01)} {bamres: t: unknown resistor type 'res_generic_po' (known: res_xhigh_po, res_high_po, res_iso_pw)}}
 
 test trim-14 "cap_trim checks its form, its switches and the weights of its pattern" {
     list [error_of {bamres::plan t {primitive cap_trim form floating unit 5}}] \
