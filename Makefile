@@ -20,7 +20,7 @@ RINGS := $(CELLS:%=$(BUILD)/rings/%.json)
 APT_PACKAGES := patch rsync tcllib
 VENV := $(BUILD)/venv
 
-.PHONY: all deps views layouts test check-rings check signoff areas pending lock clean
+.PHONY: all deps views layouts test check-rings check signoff areas pending lock sizing clean
 
 all: deps layouts
 
@@ -64,9 +64,14 @@ $(AREAS): | $(BUILD)
 $(BUILD):
 	@mkdir -p $@
 
-# Unit tests
+# Unit tests, then the sizing study's tests
 test: views
 	@tclsh tests/run.tcl
+	@PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/python -m pytest -v -p no:cacheprovider sizing/tests
+
+# Loop-filter sizing: writes the filter's parameter files and doc/sizing.md
+sizing: deps
+	@PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/python -m sizing --out .
 
 # Ring closure on the defining layers
 check-rings: views

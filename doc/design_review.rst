@@ -151,5 +151,40 @@ These cases came up in ngspice runs of the project's own unit tests while the re
    * - P2
      - A transmission gate of 0.42 µm by 0.15 µm reads 31 kΩ at 0.9 V, where ``vx`` and ``vy`` sit, and its resistance moves by about 0.6 % for each millivolt there. A series trim bank of C1 with such a gate for each 1.05 pF unit would have a time constant of 33 ns against a clock period of 48.8 ns.
      - minor
-     - ``cap_trim`` gives each bit as many switch slices as it has units, so the time constant does not depend on the code, and ``cap_trim_c1`` and ``cap_trim_c3`` use gates 4 µm wide, which read 1.99 kΩ at 0.9 V, or 2.08 ns with a unit of C1. The sizing study weighs a grounded bank, whose nfets switch at 0 V, for the grounded part of C1.
+     - ``cap_trim`` gives each bit as many switch slices as it has units, so the time constant does not depend on the code, and the library's series bank ``cap_trim_series`` uses gates 4 µm wide, which read 1.99 kΩ at 0.9 V, or 2.08 ns with a unit of 1.05 pF. The sizing study then dropped the C trim banks from the loop filter and trims f0 with the R2 chain (see "Review of the sizing change"), so no switch sits in series with a filter capacitor.
      - Unit test ``trim-6``, which measures the gate at 0.9 V and matches every code of ``res_trim_small`` within 2 %, and ``trim-18``, which measures the 4 µm gate and requires a unit of C1 to settle within a twentieth of the clock period. The loop filter's ``.ac`` and the MNA model on extracted values (rows ``model_f0_gap`` and ``model_q_gap``) will carry the switch resistance.
+
+Review of the sizing change
+---------------------------
+
+The sizing study (``doc/sizing.md``, written by ``make sizing``) changes the architecture: R_IN, R_DAC and R_bias are drawn in ``res_high_po`` and R2 in ``res_xhigh_po`` alone, with no ``res_iso_pw`` part; the C trim banks and the port ``c_trim[3:0]`` leave the loop filter, whose f0 is trimmed by the R2 chain (``r2_trim[4:0]``) and its Q by ``gm_trim[3:0]``; and the filter takes the values of the study. A description of the change went to one reviewer who had no part in it, with only the requirements. The review worked its cases in ngspice 45 on the kit's combined library (an ``.ac`` run of the single-ended filter, a ``.noise`` run of the input device, the output resistance of an uncascoded pair) and in a time-domain loop model of its own. It found the four faults below and found the rest of the change sound. The study was changed for each, and the figures of ``doc/sizing.md`` are those of the run after the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The change puts R2 at 20 MΩ from each OTA output to the common mode, but the OTA's own output resistance lies across it. An input pair of ``nfet_01v8`` 40/4 µm at 0.48 µA without a cascode reads about 34 MΩ on each side in the review's run, which takes the effective R2 well below its drawn value and f0 up by about 24 %, past the top of the R2 trim span, so no code would bring f0 back.
+     - blocker
+     - The study now requires an output resistance of at least 1 GΩ on each side, which needs a cascoded input pair, and puts 2 × 1 GΩ across R2 in its model: R2 is drawn at 40.8 MΩ for the model's 40 MΩ. The requirement is written into the study's table "For the blocks" for the OTA.
+     - Test ``test_drawn_r2_with_the_ota_outputs_across_it_gives_the_model_r2`` of the sizing suite (hand calculation of the drawn value, and R2 at 2 R_OUT refused). The OTA's own bench of output resistance is not built yet (``plan:cace:ota``); until it is, the figure of 1 GΩ is a requirement, not a measurement.
+   * - F2
+     - With the C trim banks gone from the loop filter, the planted fault of the requirements' fault table that opens the most significant bit of the C trim bank has no bank in the modulator to act on.
+     - major
+     - The fault stays on the C trim bank that the layout library builds: the library cell ``cap_trim_series`` (a series bank of 4 µm gates and units of 6.4 µm), signed off in DRC, LVS and extraction, and the fault's patch opens its most significant bit in the layout script of ``cap_trim``. The study gives the cost of a common C bank in place of the R2 chain (about 4,000 µm² of MIM before its switches, against 3,319 µm² for the part of ``res_r2`` above its nominal value), so that the choice can be revisited.
+     - Fault ``trim_msb_open`` in ``signoff/bamres.toml``, which ``signoff`` runs on every design and which fails ``lvs:cap_trim_series``; unit tests ``trim-2``, ``trim-3``, ``trim-18`` and ``trim-22`` on ``cap_trim_series``.
+   * - F3
+     - The change counted one input device's noise and took the loads as 50 % more. The review's ``.noise`` run of ``nfet_01v8`` 40/4 µm gave 1.63e-10 V² in the band for one device, against about 7.9e-11 V² in the study for the same gate area, so the OTA's share could be about twice the study's.
+     - minor
+     - The study now takes both input devices with their sources 0.35 V above the substrate, the thermal noise of the tail resistor, and both ``pfet_01v8`` loads of 4 by 16 µm from their own ``.noise`` runs referred to the input through their gm over the per-side Gm, each at the current of −40, 27 and 125 °C. The OTA's share rose to 1.23e-9 V² at 27 °C and the worst DR estimate fell from 89.3 dB to 87.6 dB at 125 °C. The review's per-device figure and the study's still differ, and neither comes from the OTA as it will be drawn; the OTA's noise bench settles it.
+     - Tests ``test_ota_noise_counts_both_devices_and_refers_the_loads`` (the sum against its parts) and ``test_input_device_thermal_floor_against_weak_inversion`` (the device's density far above the flicker corner against 4kT·(n/2)/gm, within a power ratio of 1 to 2.5; 1.79 in the last run). The OTA's noise bench is not built yet (``plan:cace:ota``).
+   * - F4
+     - The swings were taken from the ideal loop with no excess loop delay, but the retimed DAC acts a fixed delay after the comparator's edge. In the review's model vx grows with the delay, and the budget of 20 mV for vx at −6 dBFS rests on that swing.
+     - minor
+     - The study's loop now acts 5 ns after each decision in the swings and the quantisation noise, and it prints vx and vy at 0 ns, 5 ns and half a clock period: vx peak 11.3, 13.2 and 24.2 mV at −6 dBFS. The delay of the flip-flops must stay near 5 ns for the budget to hold; half a period would break it.
+     - The table "Excess loop delay" of ``doc/sizing.md``, which ``test_committed_files_equal_what_make_sizing_writes`` keeps equal to the run. The delay of the built retiming path is measured by the edge transient of the ``modulator`` bench, not built yet (``plan:study:behavioural_loop``).

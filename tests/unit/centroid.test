@@ -4,10 +4,12 @@ test centroid-1 "unit counts of the cells" {
     set counts {}
     foreach cell {mim_small mim_c3 mim_c1} {
         set plan [bamres::plan $cell [bamres::read_params [file join $::root cells $cell.tcl]]]
-        lappend counts [dict get $plan counts]
+        set params [bamres::read_params [file join $::root cells $cell.tcl]]
+        set units [string length [join [dict get $params pattern] {}]]
+        lappend counts [expr {[dict get $plan counts] eq [lrepeat 2 [expr {$units / 2}]]}]
     }
     set counts
-} {{2 2} {2 2} {6 6}}
+} {1 1 1}
 
 test centroid-2 "the centroids of every cell lie on the array centre" {
     set offsets {}
@@ -67,7 +69,7 @@ test centroid-11 "an empty pattern is refused" {
 } {bamres: t: the pattern has no rows}
 
 test centroid-12 "units of one capacitor side by side share a narrow gap" {
-    set plan [bamres::plan mim_c1 [bamres::read_params [file join $::root cells mim_c1.tcl]]]
+    set plan [bamres::plan t {primitive mim_array unit 10 capacitors {a b} pattern {AAABBB BBBAAA}}]
     set xs {}
     foreach unit [dict get $plan units] {
         lappend xs [lindex $unit 1]
@@ -75,7 +77,7 @@ test centroid-12 "units of one capacitor side by side share a narrow gap" {
     set xs [lsort -real -unique $xs]
     set gaps {}
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        lappend gaps [expr {round($b - $a) - 29500}]
+        lappend gaps [expr {round($b - $a) - 10000}]
     }
     set gaps
 } {840 840 1480 840 840}

@@ -1,9 +1,9 @@
 # Parameter files
 
 test params-1 "comment lines are dropped and the dictionary is read" {
-    set params [bamres::read_params [file join $::root cells mim_c3.tcl]]
+    set params [bamres::read_params [file join $::root cells mim_small.tcl]]
     list [dict get $params primitive] [dict get $params unit] [dict get $params capacitors] [llength [dict get $params pattern]]
-} {mim_array 20.46 {c3p c3n} 2}
+} {mim_array 5 {ca cb} 2}
 
 test params-2 "a missing file is refused" {
     error_of {bamres::read_params [file join $::cases no_such_file.tcl]}

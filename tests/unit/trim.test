@@ -21,15 +21,15 @@ test trim-1 "segments of every res_trim cell weigh 1, 2, 4 ... units within 0.05
 
 test trim-2 "every bit of every cap_trim cell has 2^k units and its centroid on the centre" {
     set results {}
-    foreach cell {cap_trim_c1 cap_trim_c3 cap_trim_gnd} {
+    foreach cell {cap_trim_series cap_trim_gnd} {
         set plan [plan_of $cell]
         lappend results [dict get $plan counts] [lmap offset [dict get $plan offsets] {format %.3f $offset}]
     }
     set results
-} {{1 2 4 8} {0.000 0.000 0.000 0.000} {1 2 4 8} {0.000 0.000 0.000 0.000} {1 2 4 8} {0.000 0.000 0.000 0.000}}
+} {{1 2 4 8} {0.000 0.000 0.000 0.000} {1 2 4 8} {0.000 0.000 0.000 0.000}}
 
 test trim-3 "bit capacitances of the written netlist are binary" {
-    set plan [plan_of cap_trim_c1]
+    set plan [plan_of cap_trim_series]
     set caps [dict create]
     foreach device [dict get $plan devices] {
         lassign $device instance nets model values
@@ -214,7 +214,7 @@ test trim-17 "cap_trim ties its top plates to a and its dummy ring to vss" {
     list [dict get $plan ports] $nets
 } {{a trim0 trim1 trim2 trim3 vss} {a 15 vss 20}}
 
-test trim-18 "a unit of cap_trim_c1 and its 4 um gate at 0.9 V settle within a twentieth of the clock period" {
+test trim-18 "the 4 um gate of cap_trim_series reads below the 0.42 um gate scaled by width at 0.9 V" {
     set deck [deck_header "transmission gates at 0.9 V"]
     foreach {name w} {narrow 0.42 wide 4} {
         append deck "XN$name x$name vdd y$name 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15\n"
@@ -228,10 +228,11 @@ test trim-18 "a unit of cap_trim_c1 and its 4 um gate at 0.9 V settle within a t
     set wide [dict get $values wide]
 
     # The narrow gate is weaker for each um of width, so the wide one reads
-    # below the narrow one scaled by width
+    # below the narrow one scaled by width. A 1.05 pF unit, the size that a
+    # C trim bank of C1 would need, is the case of finding P2.
     set unit [expr {2.0 * (22.75 + 0.15) ** 2 * 1e-15}]
     set tau [expr {$wide * $unit}]
-    puts [format "  0.42 um gate %.0f ohm, 4 um gate %.0f ohm, %.2f ns with one unit of cap_trim_c1" \
+    puts [format "  0.42 um gate %.0f ohm, 4 um gate %.0f ohm, %.2f ns with a 1.05 pF unit" \
             $narrow $wide [expr {$tau * 1e9}]]
     list [expr {$wide < $narrow * 0.42 / 4.0}] [expr {$tau < 48.83e-9 / 20}]
 } {1 1}
@@ -304,7 +305,7 @@ proc bank_codes {cell} {
     return [list $unit $rows]
 }
 
-foreach {number cell} {22 cap_trim_c3 23 cap_trim_gnd} {
+foreach {number cell} {22 cap_trim_series 23 cap_trim_gnd} {
     test trim-$number "every code of $cell adds its units and connects with the bit high" {
         lassign [bank_codes $cell] unit rows
         set base [lindex $rows 0]

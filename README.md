@@ -2,7 +2,7 @@
 
 BAMRES is a Tcl library of Magic layout primitives for the sky130A kit, and the second-order continuous-time delta-sigma modulator with a single-OTA resonator loop filter that is laid out with it, for a microphone interface on a die that is short of space. Each primitive draws a cell from a small parameter file and writes that cell's SPICE subcircuit from the same parameters, so LVS compares two independent descriptions.
 
-This release holds the library core and its six primitives: the common-centroid MIM array, the interdigitated resistor array, the binary-weighted R and C trim banks, the common-centroid transistor pair, and the tap and deep n-well rings, with the check that proves every ring closed. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
+This release holds the library core and its six primitives: the common-centroid MIM array, the interdigitated resistor array, the binary-weighted R and C trim banks, the common-centroid transistor pair, and the tap and deep n-well rings, with the check that proves every ring closed. It also holds the sizing study of the loop filter, which chooses the filter's values and materials and writes the parameter files of its passive cells. The OTA, bias, comparator, DAC, clock generator and the modulator itself are not built yet. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ You need two commands.
 | Command | What it does |
 |---|---|
 | `make` | Installs what is missing (the Debian packages `patch`, `rsync` and `tcllib`, and a Python venv in `build/venv` from `requirements.txt`), then builds every cell of `cells/` into `build/` and prints the area of each. |
-| `make check` | Runs `make`, the unit tests, the ring check, `signoff run signoff/bamres.toml`, and the comparison of the built areas with the sign-off report, then prints `signoff/pending`. It prints the wall time of each step. |
+| `make check` | Runs `make`, the unit tests and the tests of the sizing study, the ring check, `signoff run signoff/bamres.toml`, and the comparison of the built areas with the sign-off report, then prints `signoff/pending`. It prints the wall time of each step. |
 
 The project also needs these tools, which `make` checks for but does not install: Magic 8.3, Netgen, KLayout with its Python module at `PYTHON_EXE`, ngspice, the sky130A kit under `PDK_ROOT` (`/opt/pdk` when unset), and `signoff`, the sign-off command. `signoff run` judges what the build made: the kit's DRC and LVS, parasitic extraction, the benches and the specification table. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the design is not signed off.
 
@@ -69,32 +69,33 @@ The dummy ring stands 1.48 µm from the active units at the sides and one routin
 
 | Key | Meaning |
 |---|---|
-| `type` | `res_xhigh_po` (the default) or `res_iso_pw` |
-| `width` | strip width: 0.35, 0.69, 1.41, 2.85 or 5.73 µm for `res_xhigh_po`, at least 2.65 µm for `res_iso_pw` |
+| `type` | `res_xhigh_po` (the default), `res_high_po` or `res_iso_pw` |
+| `width` | strip width: 0.35, 0.69, 1.41, 2.85 or 5.73 µm for `res_xhigh_po` and `res_high_po`, at least 2.65 µm for `res_iso_pw` |
 | `resistors` | names of the resistors, two to four |
 | `value` | resistance of each resistor in ohms, one number for all or one for each |
 | `pattern` | one string of letters, one for each strip from left to right, where `A` is the first resistor |
 | `dummies` | dummy strips at each end, 1 to 4, 1 when left out |
 | `tolerance` | how far the centroid of a resistor may lie from the centre, in strip pitches, 0.01 when left out |
 
-Every strip has one length, so each value must be its strip count times one strip value. The length comes from the kit's card at the typical corner and 27 °C: 2,000 Ω per square for `res_xhigh_po` with its width and end corrections, and 3,816 Ω per square at 30 °C for `res_iso_pw` with its temperature terms. A strip shorter than the kit's minimum (0.5 µm for `res_xhigh_po`, 26.5 µm for `res_iso_pw`) is refused. The centroid of every resistor must lie on the centre of the array, as in `ABBA` or `ABCDDCBA`.
+Every strip has one length, so each value must be its strip count times one strip value. The length comes from the kit's card at the typical corner and 27 °C: 2,000 Ω per square for `res_xhigh_po` with its width and end corrections, 325 Ω per square at 30 °C for `res_high_po` with its temperature terms and its head, and 3,816 Ω per square at 30 °C for `res_iso_pw` with its temperature terms. A strip shorter than the kit's minimum (0.5 µm for `res_xhigh_po` and `res_high_po`, 26.5 µm for `res_iso_pw`) is refused. The centroid of every resistor must lie on the centre of the array, as in `ABBA` or `ABCDDCBA`.
 
 | Port | Layer | Description |
 |---|---|---|
 | `NAME_a`, `NAME_b` | metal2 | ends of resistor NAME, on their tracks |
-| `vss` | metal1 | p-tap rows above and below a `res_xhigh_po` array, and its dummies |
+| `vss` | metal1 | p-tap rows above and below a `res_xhigh_po` or `res_high_po` array, and its dummies |
 | `dnw` | metal1 | n-tap ring of a `res_iso_pw` array, its deep n-well and its dummies |
 
-`res_xhigh_po` strips stand 0.21 µm apart between p-tap rows, and the substrate under them is `vss`. `res_iso_pw` strips stand 1.4 µm apart in one deep n-well, inside an n-well ring with a closed n-tap ring. A `res_iso_pw` array keeps its deep n-well 3.83 µm from the outline, so that an abutted cell's n-well stays 4.5 µm away.
+`res_xhigh_po` and `res_high_po` strips stand 0.21 µm apart between p-tap rows, and the substrate under them is `vss`. `res_iso_pw` strips stand 1.4 µm apart in one deep n-well, inside an n-well ring with a closed n-tap ring. A `res_iso_pw` array keeps its deep n-well 3.83 µm from the outline, so that an abutted cell's n-well stays 4.5 µm away.
 
 Note that the kit's combined library cannot be used to simulate `res_iso_pw` in ngspice 45. It adds two pw2dn diodes whose series resistance is 0.9 nΩ divided by their area, and the solver then loses the small currents at the resistor's nodes. The unit test `resistor-iso-combined` solves a divider of 100 kΩ of `res_iso_pw` and 100 kΩ of `res_xhigh_po` between 1.0 V and 0.8 V to 0.428 V, against 0.899 V from the cards. It is listed in `signoff/pending`. The layout and its netlist are signed off, but no bench can yet rest on this device.
 
 ### Resistor trim chain
 
-`res_trim` is a series chain of an optional fixed part and binary-weighted segments of 1, 2, 4 and more units. A transmission gate across each segment shorts it. Each segment is one serpentine of `res_xhigh_po` with 2 legs for each unit, so both of its ends lie at the bottom and it is one device in a transient. Each segment takes its own leg height, so that its value is exactly its weight on the 5 nm grid despite its turns.
+`res_trim` is a series chain of an optional fixed part and binary-weighted segments of 1, 2, 4 and more units. A transmission gate across each segment shorts it. Each segment is one serpentine of `res_xhigh_po` or `res_high_po` with 2 legs for each unit, so both of its ends lie at the bottom and it is one device in a transient. Each segment takes its own leg height, so that its value is exactly its weight on the 5 nm grid despite its turns.
 
 | Key | Meaning |
 |---|---|
+| `type` | `res_xhigh_po` (the default) or `res_high_po` |
 | `bits` | number of segments, 1 to 6 |
 | `unit` | value of the smallest segment in ohms |
 | `fixed` | value of the part that is never shorted, in ohms, 0 when left out |
@@ -192,19 +193,19 @@ Metal and li never count. A missing or unreadable GDS or ring file, a missing la
 
 ### Cells of this release
 
-The values are starting points of the sizing study, which rewrites them. The areas come from `make layouts`, and `make check` compares them with `CELL.area_um2` of the sign-off report. Resistances are from the kit's cards at the typical corner and 27 °C, as the unit tests `trim-1` and `trim-5` print them, and capacitances from the kit's area formula.
+The cells of the loop filter (`mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `res_r2`) are written by `make sizing` and hold the values of the sizing study; the others show the primitives at other sizes. The areas come from `make layouts`, and `make check` compares them with `CELL.area_um2` of the sign-off report. Resistances are from the kit's cards at the typical corner and 27 °C, and capacitances from the kit's area formula, as the sizing study gives them in `doc/sizing.md`.
 
 | Cell | Content | Value | Size (µm) | Area (µm²) |
 |---|---|---|---|---|
-| `mim_c3` | C3,D of both sides, two 20.46 µm units each, pattern AB/BA | 2 × 1.70 pF | 55.66 × 53.72 | 2,990.1 |
-| `mim_c1` | C1 as two halves of six 29.5 µm units, pattern AAABBB/BBBAAA | 2 × 10.55 pF | 195.04 × 71.74 | 13,992.2 |
+| `mim_c1` | C1 as two halves of four 25.12 µm units, pattern AABB/BBAA | 2 × 5.1 pF | 116.84 × 62.9 | 7,349.2 |
+| `mim_c2` | C2 as two halves of two 7.55 µm units, pattern AB/BA | 2 × 237 fF | 29.9 × 27.88 | 833.6 |
+| `mim_c3` | C3,D of both sides, two 11.835 µm units each, pattern AB/BA | 2 × 574 fF | 38.64 × 36.38 | 1,405.7 |
 | `mim_small` | smallest array, two 5 µm units each, pattern AB/BA | 2 × 0.106 pF | 24.84 × 22.78 | 565.9 |
-| `res_in_dac` | R_IN,D and R_DAC,D of both sides, 0.69 µm `res_xhigh_po`, two strips each, pattern ABCDDCBA | 4 × 200 kΩ | 11.04 × 40.8 | 450.4 |
+| `res_in_dac` | R_IN,D and R_DAC,D of both sides, 0.35 µm `res_high_po`, four strips each, pattern ABCDDCBAABCDDCBA | 4 × 600 kΩ | 12.42 × 160.14 | 1,988.9 |
 | `res_iso_small` | two `res_iso_pw` resistors of 2.65 µm, two strips each, pattern ABBA | 2 × 200 kΩ | 32.66 × 81.26 | 2,654.0 |
-| `res_r2` | R2, a fixed part and 5 bits, 0.35 µm `res_xhigh_po`, gates of 0.42 µm by 0.5 µm | 16 MΩ + code × 0.25 MΩ | 110.86 × 29.24 | 3,241.5 |
+| `res_r2` | R2, a fixed part and 5 bits, 0.35 µm `res_xhigh_po`, gates of 0.42 µm by 0.5 µm | 20.74 MΩ + code × 1.81 MΩ | 52.44 × 134.98 | 7,078.4 |
 | `res_trim_small` | smallest chain, 3 bits and no fixed part | code × 100 kΩ | 12.42 × 17.68 | 219.6 |
-| `cap_trim_c3` | trim bank of C3,D, `series`, 6.4 µm units, one 4 µm gate for each bit | code × 85.8 fF | 38.18 × 66.3 | 2,531.3 |
-| `cap_trim_c1` | trim bank of C1, `series`, 22.75 µm units, a 4 µm gate for each unit | code × 1.049 pF | 87.4 × 147.9 | 12,926.5 |
+| `cap_trim_series` | `series` bank, 6.4 µm units, 4 µm gates, a slice for each unit | code × 85.8 fF | 73.6 × 66.3 | 4,879.7 |
 | `cap_trim_gnd` | grounded bank of 5 µm units, a 0.42 µm nfet for each unit | code × 53.0 fF | 34.04 × 49.98 | 1,701.3 |
 | `pair_ota_in` | OTA input pair, nfets of 10 µm by 4 µm, four units a side, ABBA/BAAB, p-tap ring | 160 µm² of gate a side | 40.02 × 31.28 | 1,251.8 |
 | `mirror_load` | 1:1 pfet mirror of 4 µm by 2 µm units, ABBA, n-tap ring | 2 units a side | 25.3 × 10.88 | 275.3 |
@@ -212,11 +213,26 @@ The values are starting points of the sizing study, which rewrites them. The are
 | `ring_dnw` | `dnw` ring around `pair_small` | | 29.44 × 20.4 | 600.6 |
 | `abut_pairs` | `pair_ota_in` and `mirror_load` edge to edge | | 65.32 × 31.28 | 2,043.2 |
 
-C1 is drawn as two halves so that the block can connect them anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics.
+C1 and C2 are drawn as two halves so that the block can connect each anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics. `res_r2` floats between the OTA outputs. Its drawn value at the nominal code is 40.8 MΩ, so that with the OTA's output resistance across it the filter sees 40 MΩ. `cap_trim_series` is not part of the loop filter: it is the C trim bank of the library, which carries the planted fault `trim_msb_open`.
+
+## Sizing study
+
+`make sizing` runs the study of the loop filter in `sizing/` with the venv's Python. It writes `doc/sizing.md` and the parameter files of `mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `res_r2`, each of which says that it is generated. Change the study, not those files, and commit what it writes. `make test` fails where the committed files differ from what the study writes.
+
+The study solves the single-ended filter by MNA for its values, runs the ideal modulator in time for the swings and the quantisation noise, takes the OTA's noise from ngspice `.noise` runs of its devices on the kit's combined library, reads the resistor and MIM cards from the kit, and plans every candidate's cells with the primitives to get its area. It then keeps the smallest candidate that meets every budget. Its choices, each argued in `doc/sizing.md`:
+
+- R_IN, R_DAC and R_bias are drawn in `res_high_po` and R2 in `res_xhigh_po`. With the 27 °C trim held, f0 then stays within −7.1 % and +10.7 % over −40 to 125 °C at every R and C corner, where `res_xhigh_po` throughout would drift by −16.3 % and +30.0 %.
+- The loop filter has no C trim bank. f0 is trimmed by the R2 chain (`r2_trim`, 32 codes) and Q by the OTA's transconductance (`gm_trim`, 16 codes).
+- The filter's values are R_IN = R_DAC = 600 kΩ on each side, R2 = 40 MΩ floating, C1 = 10.2 pF, C2 = 474 fF and C3,D = 574 fF on each side, and 6.67 µS of transconductance on each side, for f0 = 11.55 kHz and Q = 1.00. The study estimates a worst DR of 87.6 dB at 125 °C, and 0.029 mm² for the modulator.
+- The OTA must have an output resistance of at least 1 GΩ on each side, so its input pair must be cascoded. Finding F1 of the design review gives the reason.
+
+The figures are those of an ideal model with the ngspice noise of single devices. They are the budgets of the blocks, not measurements of them, and the loop filter's benches (`plan:block:loopfilter`, `plan:cace:loopfilter`) will measure them.
 
 ## Tests
 
 `make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, one reads the built GDS files with KLayout from the venv, and some run ngspice on the kit's combined library, one thread each, in folders under `build/test-ngspice`. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
+
+`make test` then runs the tests of the sizing study in `sizing/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes.
 
 A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`. It passes while its case fails and prints the miss, and it fails once its case passes, so that you drop the row.
 
@@ -229,9 +245,9 @@ A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`.
 | Planted fault | Patch | Must fail |
 |---|---|---|
 | `mim_spacing` | `tests/faults/mim_spacing.patch`, units on a shared plate 0.70 µm apart | `drc` |
-| `trim_msb_open` | `tests/faults/trim_msb_open.patch`, the MSB bus of `cap_trim_c1` left off its channel in the layout | `lvs` of `cap_trim_c1` |
+| `trim_msb_open` | `tests/faults/trim_msb_open.patch`, the MSB bus of `cap_trim_series` left off its channel in the layout | `lvs` of `cap_trim_series` |
 | `ring_gap_full` | `tests/faults/ring_gap_full.patch`, every tap ring cut through in tap, contact and li | `make check-rings` |
 | `ring_gap_diffusion` | `tests/faults/ring_gap_diffusion.patch`, every tap ring's diffusion cut under a continuous li strap | `make check-rings` |
 | `ring_gap_nwell` | `tests/faults/ring_gap_nwell.patch`, the n-well of every deep n-well ring cut | `make check-rings` |
 
-The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`.
+The design review of the plan and of the sizing change, with the test or run that covers each finding, is in `doc/design_review.rst`.
