@@ -40,12 +40,12 @@ def run_ngspice(name, deck):
     return output
 
 
-def strip_readings(name, library):
-    """Resistance of one 0.35 x 200 um res_xhigh_po strip at each test temperature."""
-    deck = f"""* res_xhigh_po strip over temperature
+def strip_readings(name, library, device="sky130_fd_pr__res_xhigh_po w=0.35 l=200"):
+    """Resistance of one strip, 0.35 x 200 um res_xhigh_po unless told, at each test temperature."""
+    deck = f"""* resistor strip over temperature
 .lib {library} tt
 vin a 0 1.0
-xr a 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=200
+xr a 0 0 {device}
 .control
 set num_threads=1
 set numdgt=9
@@ -366,27 +366,8 @@ def test_high_po_card(kit):
 
 def test_high_po_strip_follows_its_card(kit):
     """The combined library applies res_high_po's body terms; a long strip follows the card."""
-    deck = f"""* res_high_po strip over temperature
-.lib {kit.combined_library} tt
-vin a 0 1.0
-xr a 0 0 sky130_fd_pr__res_high_po_0p35 l=2000
-.control
-set num_threads=1
-set numdgt=9
-foreach t {' '.join(f'{t:g}' for t in TEMPERATURES)}
-option temp=$t
-op
-let r = -v(a)/i(vin)
-echo "strip $t"
-print r
-end
-.endc
-.end
-"""
-    output = run_ngspice("kit-high-po", deck)
-    found = re.findall(r"^strip (\S+)\s*\nr = (\S+)", output, re.M)
-    readings = {float(temperature): float(value) for temperature, value in found}
-    assert sorted(readings) == sorted(TEMPERATURES), output
+    readings = strip_readings("kit-high-po", kit.combined_library,
+                              device="sky130_fd_pr__res_high_po_0p35 l=2000")
     for temperature in (-40.0, 125.0):
         simulated = readings[temperature] / readings[27.0]
         card = kit.high_ratio(temperature)
