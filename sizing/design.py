@@ -657,6 +657,11 @@ def run(pdk_root=None, log=print):
         swing = loop.swings(values, -6.0, delay=delay)
         delays[delay] = (swing["vx_peak"], swing["vy_peak"])
 
+    # The MNA solution against the thesis, and the cross-connected C3
+    thesis = thesis_check(mna.thesis_comparison())
+    cross_omega0, cross_q = mna.omega0_q(values, cross=True)
+    cross = {"f0": cross_omega0 / (2 * math.pi), "q": cross_q, "omega_z": mna.zero(values, cross=True)}
+
     # Fully passive reference at the same R_P and f0
     r_p = values["R_IN"] / 2
     passive = {q: mna.passive_design(F0, q, r_p) for q in (0.3, 0.4, 0.45)}
@@ -668,7 +673,17 @@ def run(pdk_root=None, log=print):
         "r2_span": span, "needed_r2": needed_r2, "gm_span": gms, "needed_gm": needed_gm,
         "options": options, "resistor_areas": resistor_areas, "held_combined": held_combined,
         "held_ngspice": held_ngspice, "passive": passive, "delays": delays,
+        "thesis": thesis, "cross": cross,
     }
+
+
+def thesis_check(comparison):
+    """The rows of the thesis comparison; fails unless every form equals the MNA solution."""
+    differing = [number for number, (_, equal) in comparison.items() if not equal]
+    if not comparison or differing:
+        raise SizingError("the MNA solution differs from the thesis in Equation "
+                          + (", ".join(differing) or "(none compared)"))
+    return [(number, quantity) for number, (quantity, _) in comparison.items()]
 
 
 # Report and parameter files
@@ -970,6 +985,23 @@ def report(study):
         f"The estimate of {modulator / 1e6:.3f} mm² lies under the specification's 0.2 mm² and its stretch "
         "row of 0.12 mm². The cells' areas are the BAMRES primitives' own, planned from the parameter files "
         "that this run wrote.\n")
+
+    out.append("## The model\n")
+    out.append(
+        "The study solves the single-ended filter's netlist by MNA with sympy and compares each result "
+        "with the thesis's form, as a symbolic difference that must simplify to zero. The run stops "
+        "where one does not.\n")
+    out.append(table(["Equation of Section 3.3", "Quantity", "MNA solution"],
+                     [[number, quantity, "equal"] for number, quantity in study["thesis"]]))
+    out.append("")
+    cross = study["cross"]
+    out.append(
+        "With C3 connected across the sides the other way round (vx of one side to vy of the other), the "
+        "same MNA puts the zero at +Gm/C3, in the right half plane, and adds 2 Gm R2 R_P C3 to 1/(ω0 Q), "
+        "so the discriminant of the denominator is a sum of non-negative terms and Q < 1/2 for every "
+        f"element value. At the chosen values it gives Q = {cross['q']:.3f}, and ωz = "
+        f"{cross['omega_z'] / 1e6:.2f} Mrad/s in the form (1 + s/ωz), a zero at s = "
+        f"{-cross['omega_z'] / 1e6:+.2f} Mrad/s.\n")
 
     out.append("## The passive reference\n")
     out.append(

@@ -32,6 +32,20 @@ R_PASSIVE, R_S, alpha, beta, q_target = sp.symbols("R_P R_S alpha beta Q", posit
 
 Element = collections.namedtuple("Element", "kind name nodes value")
 
+# The thesis's forms of Section 3.3, which the MNA solution must equal
+THESIS_INVERSE_OMEGA0_SQUARED = R_P * R2 * (C1 * C2 + C1 * C3 + C2 * C3)
+THESIS_INVERSE_OMEGA0_Q = R_P * (C1 + C3) + R2 * (C2 + C3) - Gm * R2 * R_P * C3
+_THESIS_DENOMINATOR = 1 + s * THESIS_INVERSE_OMEGA0_Q + s ** 2 * THESIS_INVERSE_OMEGA0_SQUARED
+THESIS = {
+    "3.7": ("H_DAC", R_IN / (R_IN + R_DAC) * Gm * R2 * (1 + s * C3 / Gm) / _THESIS_DENOMINATOR),
+    "3.8": ("1/ω0²", THESIS_INVERSE_OMEGA0_SQUARED),
+    "3.9": ("1/(ω0 Q)", THESIS_INVERSE_OMEGA0_Q),
+    "3.10": ("Hx_DAC = vx/vdac", R_IN / (R_IN + R_DAC) * (1 + R2 * (C2 + C3) * s) / _THESIS_DENOMINATOR),
+    "3.11": ("input-referred OTA noise",
+             4 * k_B * T * Gamma / Gm * (1 + R_IN / R_DAC) ** 2
+             * (1 + omega ** 2 * R_P ** 2 * (C1 + C3) ** 2) / (1 + omega ** 2 * C3 ** 2 / Gm ** 2)),
+}
+
 
 def solve_mna(elements, ground="0"):
     """Node voltages of a linear netlist in the Laplace domain.
@@ -471,3 +485,18 @@ def design(f0, q, omega_z, r_in, gm_rp, r2):
             f"no positive C1, C2 for f0 = {f0:g} Hz, Q = {q:g}, omega_z = {omega_z:g} rad/s, "
             f"R_IN = {r_in:g}, Gm R_P = {gm_rp:g}, R2 = {r2:g}")
     return least_capacitance(candidates)
+
+
+def thesis_comparison():
+    """{equation: (quantity, True where the MNA solution equals the thesis's form)}."""
+    transfers = transfer_functions()
+    terms = characteristic()
+    solved = {
+        "3.7": transfers["H_DAC"],
+        "3.8": terms["inverse_omega0_squared"],
+        "3.9": terms["inverse_omega0_q"],
+        "3.10": transfers["Hx_DAC"],
+        "3.11": input_referred_psd()["OTA"],
+    }
+    return {number: (quantity, sp.simplify(solved[number] - form) == 0)
+            for number, (quantity, form) in THESIS.items()}

@@ -251,3 +251,12 @@ def test_drawn_r2_with_the_ota_outputs_across_it_gives_the_model_r2():
     assert design.r2_drawn(2 * design.R_OUT * 0.999) > 0
     with pytest.raises(design.SizingError):
         design.r2_drawn(2 * design.R_OUT)
+
+
+def test_thesis_check_refuses_a_difference_and_an_empty_comparison():
+    rows = design.thesis_check({"3.8": ("1/ω0²", True), "3.9": ("1/(ω0 Q)", True)})
+    assert rows == [("3.8", "1/ω0²"), ("3.9", "1/(ω0 Q)")]
+    for comparison in ({"3.8": ("1/ω0²", True), "3.9": ("1/(ω0 Q)", False)},
+                       {"3.9": ("1/(ω0 Q)", False), "3.8": ("1/ω0²", True)}, {}):
+        with pytest.raises(design.SizingError):
+            design.thesis_check(comparison)

@@ -562,3 +562,14 @@ def test_bad_values_raise(label, values):
         with pytest.raises(ValueError) as problem:
             helper(values)
     print(f"{label}: {problem.value}")
+
+
+def test_thesis_comparison_finds_equal_forms_and_a_changed_one(monkeypatch):
+    comparison = mna.thesis_comparison()
+    print(comparison)
+    assert sorted(comparison) == ["3.10", "3.11", "3.7", "3.8", "3.9"]
+    assert all(equal for _, equal in comparison.values())
+    # A form off by a factor of 2 must read as different
+    quantity, form = mna.THESIS["3.9"]
+    monkeypatch.setitem(mna.THESIS, "3.9", (quantity, 2 * form))
+    assert mna.thesis_comparison()["3.9"][1] is False

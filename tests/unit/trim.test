@@ -40,19 +40,33 @@ test trim-3 "bit capacitances of the written netlist are binary" {
     lmap bit {b0_bot b1_bot b2_bot b3_bot} {expr {[dict get $caps $bit] / $unit}}
 } {1 2 4 8}
 
-test trim-4 "resistors of every res_array cell have their centroids on the centre" {
-    set results {}
+test trim-4 "resistors of every res_array cell have their strip counts and their centroids on the centre" {
+    set wrong {}
     foreach cell {res_in_dac res_iso_small} {
         set plan [plan_of $cell]
-        lappend results [dict get $plan counts] [lmap offset [dict get $plan offsets] {format %.3f $offset}]
+        set params [bamres::read_params [file join $::root cells $cell.tcl]]
+        set pattern [dict get $params pattern]
+        set counts {}
+        foreach letter {A B C D} {
+            set n [regexp -all $letter $pattern]
+            if {$n > 0} {lappend counts $n}
+        }
+        if {[dict get $plan counts] ne $counts} {lappend wrong "$cell counts [dict get $plan counts], pattern $counts"}
+        foreach offset [dict get $plan offsets] {
+            if {[format %.3f $offset] ni {0.000 -0.000}} {lappend wrong "$cell centroid $offset"}
+        }
     }
-    set results
-} {{2 2 2 2} {0.000 0.000 0.000 0.000} {2 2} {0.000 0.000}}
+    set wrong
+} {}
 
-test trim-5 "res_in_dac holds 200 kOhm in each resistor" {
+test trim-5 "res_in_dac holds the value of its parameter file in each resistor, within the 5 nm grid" {
     set plan [plan_of res_in_dac]
-    format %.0f [expr {2 * [dict get $plan strip_ohm]}]
-} 199995
+    set params [bamres::read_params [file join $::root cells res_in_dac.tcl]]
+    set value [dict get $params value]
+    set held [expr {[lindex [dict get $plan counts] 0] * [dict get $plan strip_ohm]}]
+    puts [format "  res_in_dac: %.0f ohm for %.0f" $held $value]
+    expr {abs($held - $value) / $value < 1e-4}
+} 1
 
 # Every code of a res_trim cell in ngspice against the hand calculation:
 # the fixed part and the segments whose bit is set in series, each other

@@ -171,6 +171,20 @@ The R2 strips carry about 169 fF of poly-to-substrate capacitance at the nominal
 
 The estimate of 0.029 mm² lies under the specification's 0.2 mm² and its stretch row of 0.12 mm². The cells' areas are the BAMRES primitives' own, planned from the parameter files that this run wrote.
 
+## The model
+
+The study solves the single-ended filter's netlist by MNA with sympy and compares each result with the thesis's form, as a symbolic difference that must simplify to zero. The run stops where one does not.
+
+| Equation of Section 3.3 | Quantity | MNA solution |
+|---|---|---|
+| 3.7 | H_DAC | equal |
+| 3.8 | 1/ω0² | equal |
+| 3.9 | 1/(ω0 Q) | equal |
+| 3.10 | Hx_DAC = vx/vdac | equal |
+| 3.11 | input-referred OTA noise | equal |
+
+With C3 connected across the sides the other way round (vx of one side to vy of the other), the same MNA puts the zero at +Gm/C3, in the right half plane, and adds 2 Gm R2 R_P C3 to 1/(ω0 Q), so the discriminant of the denominator is a sum of non-negative terms and Q < 1/2 for every element value. At the chosen values it gives Q = 0.231, and ωz = -11.61 Mrad/s in the form (1 + s/ωz), a zero at s = +11.61 Mrad/s.
+
 ## The passive reference
 
 A fully passive second-order RC filter (the thesis, Appendix B) cannot reach Q = 1/2. On the line α = C2/C1 = α_max = 1/(2Q)² − 1, where C2/C1 is the largest that reaches Q, it needs C1 + C2 = 1/(2Q ω0 R_P). At the chosen R_P and f0:
