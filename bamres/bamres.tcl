@@ -64,6 +64,15 @@ proc bamres::read_params {path} {
     if {[catch {dict size $body}]} {
         fail "$path: the file is not a Tcl dictionary of keys and values"
     }
+
+    # Refuse a repeated key, which a dictionary would take silently at its last value
+    set seen {}
+    foreach {key value} $body {
+        if {$key in $seen} {
+            fail "$path: key '$key' is given more than once"
+        }
+        lappend seen $key
+    }
     if {![dict exists $body primitive]} {
         fail "$path: missing key 'primitive'"
     }

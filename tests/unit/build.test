@@ -45,6 +45,12 @@ test build-garbled "a garbled parameter file fails with one clear line and no fi
     list $status $lines [files_of $::scratch_build bad_garbled]
 } [list 1 [list "bamres: [file join $::cases bad_garbled.tcl]: the file is not a Tcl dictionary of keys and values"] {}]
 
+test build-repeated "a parameter file that names a key twice fails with one clear line and no files" {
+    set path [file join $::cases bad_repeated_key.tcl]
+    lassign [run_magic $::scratch_build sky130A $path] status lines
+    list $status $lines [files_of $::scratch_build bad_repeated_key]
+} [list 1 [list "bamres: [file join $::cases bad_repeated_key.tcl]: key 'unit' is given more than once"] {}]
+
 test build-nokit "the kit nokit fails with one clear line and no files, for every primitive" {
     set results {}
     foreach cell {mim_c3 res_in_dac res_trim_small cap_trim_gnd pair_small ring_dnw abut_pairs} {

@@ -13,6 +13,18 @@ test params-3 "a garbled file is refused" {
     error_of {bamres::read_params [file join $::cases bad_garbled.tcl]}
 } "bamres: [file join $::cases bad_garbled.tcl]: the file is not a Tcl dictionary of keys and values"
 
+test params-repeated "a key given twice is refused, in either order of the two values" {
+    set results [list [error_of {bamres::read_params [file join $::cases bad_repeated_key.tcl]}]]
+    set path [file join $::root build test-params-repeated.tcl]
+    set channel [open $path w]
+    puts $channel "primitive mim_array\nunit 6\ndummy 2\ncapacitors {ca cb}\nunit 5\npattern {AB BA}"
+    close $channel
+    lappend results [error_of {bamres::read_params $path}]
+    file delete $path
+    set results
+} [list "bamres: [file join $::cases bad_repeated_key.tcl]: key 'unit' is given more than once" \
+       "bamres: [file join $::root build test-params-repeated.tcl]: key 'unit' is given more than once"]
+
 test params-4 "a file without a primitive is refused" {
     error_of {bamres::read_params [file join $::cases bad_no_primitive.tcl]}
 } "bamres: [file join $::cases bad_no_primitive.tcl]: missing key 'primitive'"
