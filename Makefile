@@ -10,19 +10,28 @@ MAGIC ?= magic
 SIGNOFF ?= signoff
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+XSCHEM ?= xschem
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 export PDK_ROOT
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 BAMRES := $(wildcard bamres/*.tcl) layout/build_cells.tcl
 AREAS := $(CELLS:%=$(BUILD)/area/%.area)
-RINGS := $(CELLS:%=$(BUILD)/rings/%.json)
+BLOCKS := $(filter-out build_cells,$(sort $(basename $(notdir $(wildcard layout/*.tcl)))))
+BLOCK_AREAS := $(BLOCKS:%=$(BUILD)/area/%.area)
+RINGS := $(CELLS:%=$(BUILD)/rings/%.json) $(BLOCKS:%=$(BUILD)/rings/%.json)
+XSCHEMRC := xschem/xschemrc
+CELL_SYMBOLS := $(CELLS:%=$(BUILD)/xschem/cells/%.sym)
+SCHEMATICS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
+NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 APT_PACKAGES := patch rsync tcllib
 VENV := $(BUILD)/venv
+DATASHEETS := $(sort $(basename $(notdir $(wildcard cace/*.yaml))))
+CACE_JOBS ?= 2
 
-.PHONY: all deps views layouts test check-rings check signoff areas pending lock sizing clean
+.PHONY: all deps views layouts symbols schematics test cace check-rings check signoff areas pending lock sizing clean
 
-all: deps layouts
+all: deps layouts schematics
 
 # Install what is missing
 deps: $(VENV)/.installed
@@ -35,7 +44,7 @@ deps: $(VENV)/.installed
 	    sudo=""; [ "$$(id -u)" = 0 ] || sudo=sudo; \
 	    $$sudo apt-get update -qq && $$sudo apt-get install -y -qq $$missing; \
 	fi
-	@for tool in $(MAGIC) $(SIGNOFF) tclsh netgen klayout ngspice; do \
+	@for tool in $(MAGIC) $(SIGNOFF) tclsh netgen klayout ngspice $(XSCHEM); do \
 	    command -v $$tool >/dev/null || { echo "deps: $$tool is not on PATH"; exit 1; }; \
 	done
 	@test -f $(MAGICRC) || { echo "deps: no Magic set-up for kit $(KIT) under $(PDK_ROOT)"; exit 1; }
@@ -47,11 +56,11 @@ $(VENV)/.installed: requirements.txt
 	@$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Build every cell of cells/
-views: $(AREAS)
+# Build every cell of cells/, then every block of layout/
+views: $(AREAS) $(BLOCK_AREAS)
 
 layouts: views
-	@cat $(AREAS) | awk '{printf "area: %-12s %8s x %-8s um  %12s um2\n", $$1, $$3, $$5, $$7}'
+	@cat $(AREAS) $(BLOCK_AREAS) | awk '{printf "area: %-12s %8s x %-8s um  %12s um2\n", $$1, $$3, $$5, $$7}'
 
 $(BUILD)/area/%.area: cells/%.tcl $(BAMRES)
 	@BAMRES_CELLS=$< BAMRES_KIT=$(KIT) BAMRES_BUILD=$(BUILD) \
@@ -61,13 +70,87 @@ $(BUILD)/area/%.area: cells/%.tcl $(BAMRES)
 
 $(AREAS): | $(BUILD)
 
+# A block's script draws it in Magic from the cells' parameter files. A crash
+# can leave no bamres: line and a partial output, so both are seen to here.
+ifneq ($(filter $(CELLS),$(BLOCKS)),)
+$(error bamres: $(filter $(CELLS),$(BLOCKS)) named by both cells/ and layout/)
+endif
+
+$(BLOCK_AREAS): $(BUILD)/area/%.area: layout/%.tcl $(BAMRES) $(AREAS) | $(BUILD)
+	@BAMRES_KIT=$(KIT) BAMRES_BUILD=$(BUILD) \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/$*.build.log 2>&1 \
+	    && grep -q '^bamres: built' $(BUILD)/$*.build.log || { \
+	    grep '^bamres:' $(BUILD)/$*.build.log >&2 || echo "bamres: $*: Magic stopped without a report, see $(BUILD)/$*.build.log" >&2; \
+	    rm -rf $(BUILD)/mag/$*.mag $(BUILD)/gds/$*.gds $(BUILD)/spice/$*.spice $(BUILD)/area/$*.area \
+	        $(BUILD)/rings/$*.json $(BUILD)/scratch/$*; \
+	    exit 1; }
+	@grep '^bamres: built' $(BUILD)/$*.build.log
+
 $(BUILD):
 	@mkdir -p $@
 
+# Cell symbols for xschem, from the subcircuits that the build writes
+symbols: $(CELL_SYMBOLS)
+
+$(BUILD)/xschem/cells/%.sym: $(BUILD)/area/%.area xschem/cell_symbols.tcl
+	@mkdir -p $(@D)
+	@tclsh xschem/cell_symbols.tcl $(BUILD)/spice/$*.spice $@
+
+# Netlist a schematic for LVS with the project's rc ($(1) schematic, $(2) netlist).
+# xschem exits 0 after a missing symbol, so its log and netlist are read too.
+netlist = mkdir -p $(dir $(2)) "$$HOME/.xschem"; rm -f $(2); \
+	PDK_ROOT=$(PDK_ROOT) PDK=$(KIT) BAMRES_BUILD=$(BUILD) $(XSCHEM) -n -s -r -x -q --rcfile $(XSCHEMRC) \
+	    --tcl 'set lvs_netlist 1; set undo_type memory' -o $(dir $(2)) -N $(notdir $(2)) $(1) \
+	    </dev/null >$(2).log 2>&1; \
+	status=$$?; name=$(basename $(notdir $(1))); reason=; \
+	if line=$$(grep -m1 -i -E '^error|: error|symbol not found|unable to open|malformed|no matching' $(2).log); then \
+	    reason=$$(echo "$$line" | sed 's/^[a-z_]*(): //'); \
+	elif [ $$status != 0 ]; then reason="xschem exited with status $$status"; \
+	elif [ ! -s $(2) ]; then reason="no netlist written"; \
+	elif line=$$(grep -m1 'IS MISSING' $(2)); then reason=$$(echo "$$line" | sed 's/^\* *//'); \
+	elif ! grep -q -E "^\.subckt $$name [^ ]" $(2); then reason="no .subckt $$name with ports"; \
+	fi; \
+	if [ -n "$$reason" ]; then echo "xschem: $(1): $$reason" >&2; rm -f $(2); exit 1; fi; \
+	echo "xschem: $(2) from $(1)"
+
+# Netlists of the blocks' schematics, for LVS
+schematics: $(CELL_SYMBOLS) $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(CELL_SYMBOLS) $(XSCHEMRC)
+	@$(call netlist,$<,$@)
+
+# Schematics of the unit tests, netlisted by the tests themselves
+$(BUILD)/xschem-cases/%.spice: tests/cases/xschem/%.sch $(wildcard tests/cases/xschem/*.sym) $(CELL_SYMBOLS) $(XSCHEMRC)
+	@$(call netlist,$<,$@)
+
 # Unit tests, then the sizing study's tests
-test: views
+test: views schematics
 	@tclsh tests/run.tcl
-	@PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/python -m pytest -v -p no:cacheprovider sizing/tests
+	@PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/python -m pytest -v -p no:cacheprovider sizing/tests benches/tests
+
+# CACE datasheets of the blocks, each on its own netlists and run path.
+# The templates include the DUT netlist of their temperature from build/cace/NAME/dut,
+# with res_xhigh_po corrected by benches.tempco, because CACE offers no hook for it.
+cace: schematics
+	@mkdir -p "$$HOME/.xschem"
+	@for name in $(DATASHEETS); do \
+	    sheet=cace/$$name.yaml; folder=$(BUILD)/cace/$$name; \
+	    temperatures=$$($(VENV)/bin/python -m benches.cace_check temperatures $$sheet) || exit 1; \
+	    mkdir -p $$folder/dut; \
+	    for temperature in $$temperatures; do \
+	        $(VENV)/bin/python -m benches.tempco --temp $$temperature --res nom \
+	            $(BUILD)/xschem/$$name.spice $$folder/dut/$${name}_$$temperature.spice || exit 1; \
+	    done; \
+	    touch $$folder/start; \
+	    echo "cace: $$sheet on $(CACE_JOBS) jobs, log in $$folder/cace.log"; \
+	    PDK_ROOT=$(PDK_ROOT) PDK=$(KIT) $(VENV)/bin/cace $$sheet -s schematic -j $(CACE_JOBS) \
+	        --parallel-parameters 1 --no-progress-bar --run-path "$$(cd $$folder && pwd)" \
+	        >$$folder/cace.log 2>&1; \
+	    status=$$?; \
+	    [ $$status = 0 ] || { tail -n 30 $$folder/cace.log; echo "cace: $$sheet: cace exited with status $$status" >&2; }; \
+	    $(VENV)/bin/python -m benches.cace_check check $$sheet $$folder --since $$folder/start || exit 1; \
+	    [ $$status = 0 ] || exit 1; \
+	done
 
 # Loop-filter sizing: writes the filter's parameter files and doc/sizing.md
 sizing: deps
@@ -95,6 +178,7 @@ check:
 	@$(call timed,$(MAKE) --no-print-directory deps,deps)
 	@$(call timed,$(MAKE) --no-print-directory layouts,layouts)
 	@$(call timed,$(MAKE) --no-print-directory test,test)
+	@$(call timed,$(MAKE) --no-print-directory cace,cace)
 	@$(call timed,$(MAKE) --no-print-directory check-rings,check-rings)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff); status=$$?; \
 	    $(MAKE) --no-print-directory pending; [ $$status = 0 ]

@@ -70,6 +70,11 @@ proc bamres::rings_text {cell rings} {
 # and moved into place only when all of them exist, so a failed call leaves no
 # file of that cell behind. Returns the bounding box, area and ports.
 proc bamres::make_cell {cell params build {source {}}} {
+    return [make_plan $cell [list bamres::plan $cell $params] $build $source]
+}
+
+# As make_cell, for a plan that the command planner returns, as a block's does
+proc bamres::make_plan {cell planner build {source {}}} {
     set outputs [outputs $cell $build]
     foreach output $outputs {
         file delete -force $output
@@ -78,7 +83,10 @@ proc bamres::make_cell {cell params build {source {}}} {
     file delete -force $scratch
 
     set failed [catch {
-        set plan [plan $cell $params]
+        set plan [uplevel #0 $planner]
+        if {[dict get $plan cell] ne $cell} {
+            fail "$cell: the planner drew cell '[dict get $plan cell]'"
+        }
 
         file mkdir $scratch
         draw $plan

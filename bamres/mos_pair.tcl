@@ -68,8 +68,8 @@ proc bamres::mos_pair::plan {cell params} {
     set dummies 1
     if {[dict exists $params dummies]} {
         set dummies [dict get $params dummies]
-        if {![string is integer -strict $dummies] || $dummies < 1 || $dummies > $dummies_max} {
-            bamres::fail "$cell: dummies = '$dummies' must be a whole number of units from 1 to $dummies_max"
+        if {![string is integer -strict $dummies] || $dummies < 0 || $dummies > $dummies_max} {
+            bamres::fail "$cell: dummies = '$dummies' must be a whole number of units from 0 to $dummies_max"
         }
     }
     set limit $tolerance
@@ -237,7 +237,12 @@ proc bamres::mos_pair::plan {cell params} {
         lappend shapes [bamres::device::box nwell [expr {$rx0 - $nwell_surround}] [expr {$ry0 - $nwell_surround}] \
                 [expr {$rx1 + $nwell_surround}] [expr {$ry1 + $nwell_surround}]]
     }
-    set body_x [dict get $buses body]
+    # Without dummies no bus carries the body, so its pad sits on the ring alone
+    if {[dict exists $buses body]} {
+        set body_x [dict get $buses body]
+    } else {
+        set body_x [bamres::snap_down [expr {($rx0 + $rx1) / 2}] 5]
+    }
     lassign [bamres::ring::pad $body_x $ry0] pad_shapes body_label
     lappend shapes {*}$pad_shapes
 

@@ -1,7 +1,7 @@
 # Binary-weighted resistor trim chain
 
 namespace eval bamres::res_trim {
-    variable keys {primitive type width bits unit fixed nmos_w pmos_w switch_l}
+    variable keys {primitive type width bits unit fixed leg short nmos_w pmos_w switch_l}
     variable types {res_xhigh_po res_high_po}
     variable halo 670
     variable bits_max 6
@@ -46,6 +46,13 @@ proc bamres::res_trim::plan {cell params} {
         }
     }
     lassign [bamres::switch::sizes $cell $params] wn wp l
+    set short low
+    if {[dict exists $params short]} {
+        set short [dict get $params short]
+        if {$short ni {low high}} {
+            bamres::fail "$cell: short = '$short' must be low or high, the level of the bit that shorts its segment"
+        }
+    }
 
     # Segment k is 2^(k+1) legs, so both its ends lie at the bottom. Each
     # segment gets its own leg height so that its value is exactly 2^k units
@@ -61,7 +68,17 @@ proc bamres::res_trim::plan {cell params} {
     set leg_unit [expr {$unit / 2.0}]
     if {$fixed > 0} {
         set legs [expr {2 * max(1, int(ceil($fixed / (2.0 * $leg_unit))))}]
+
+        # Fold the fixed part into the fewest legs no longer than leg
+        if {[dict exists $params leg]} {
+            set leg [bamres::length $cell leg [dict get $params leg]]
+            set total [bamres::resistor::length $type $w $fixed]
+            set tall [expr {2 * max(1, int(ceil(($total - $offset + $pitch) / (2.0 * ($leg + $pitch)))))}]
+            set legs [expr {min($legs, $tall)}]
+        }
         set segments [linsert $segments 0 [list F $legs $fixed]]
+    } elseif {[dict exists $params leg]} {
+        bamres::fail "$cell: leg sets the legs of the fixed part, and there is none"
     }
     set heights {}
     foreach segment $segments {
@@ -123,7 +140,7 @@ proc bamres::res_trim::plan {cell params} {
     set slices {}
     set first [expr {$fixed > 0 ? 1 : 0}]
     for {set k 0} {$k < $bits} {incr k} {
-        lappend slices [dict create name $k wn $wn wp $wp l $l \
+        lappend slices [dict create name $k wn $wn wp $wp l $l on $short \
                 x [lindex $nodes [expr {$first + $k}]] y [lindex $nodes [expr {$first + $k + 1}]] bit trim$k]
     }
     set row_x [expr {[lindex $dummy_x 0] - 400}]

@@ -132,7 +132,7 @@ The review worked its cases in ngspice 45 and a behavioural model of the half ci
 Findings while building the primitives
 --------------------------------------
 
-These cases came up in ngspice runs of the project's own unit tests while the resistor array and the trim banks were built. They are not the findings of a review. Each concerns a later part of the plan, and each is covered by a unit test that stays in.
+These cases came up in ngspice runs of the project's own unit tests and in reading the kit's cards while the resistor array, the trim banks and the resistor temperature correction were built. They are not the findings of a review. Each concerns a later part of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +153,11 @@ These cases came up in ngspice runs of the project's own unit tests while the re
      - minor
      - ``cap_trim`` gives each bit as many switch slices as it has units, so the time constant does not depend on the code, and the library's series bank ``cap_trim_series`` uses gates 4 µm wide, which read 1.99 kΩ at 0.9 V, or 2.08 ns with a unit of 1.05 pF. The sizing study then dropped the C trim banks from the loop filter and trims f0 with the R2 chain (see "Review of the sizing change"), so no switch sits in series with a filter capacitor.
      - Unit test ``trim-6``, which measures the gate at 0.9 V and matches every code of ``res_trim_small`` within 2 %, and ``trim-18``, which measures the 4 µm gate and requires a unit of C1 to settle within a twentieth of the clock period. The loop filter's ``.ac`` and the MNA model on extracted values (rows ``model_f0_gap`` and ``model_q_gap``) will carry the switch resistance.
+   * - P3
+     - ``benches/tempco.py`` corrects a ``res_xhigh_po`` strip by scaling its body length. The card's poly-to-substrate capacitance (which goes with l + 2.08 µm), its mismatch sigma and its voltage coefficient follow l too, so at 125 °C the corrected strip also carries about 22 % less capacitance to the substrate, and at −40 °C about 17 % more, although the real capacitance does not move with temperature. DC figures are not affected. The R2 chain carries about 169 fF of such capacitance at the nominal code.
+     - minor
+     - None yet. The correction says so in its code. The ``loopfilter`` bench must either correct the capacitance back or show that the shift of f0 and Q it causes is small against the limits.
+     - Nothing yet. The ``loopfilter`` bench (``plan:block:loopfilter``) will carry it.
 
 Review of the sizing change
 ---------------------------
@@ -188,3 +193,43 @@ The sizing study (``doc/sizing.md``, written by ``make sizing``) changes the arc
      - minor
      - The study's loop now acts 5 ns after each decision in the swings and the quantisation noise, and it prints vx and vy at 0 ns, 5 ns and half a clock period: vx peak 11.3, 13.2 and 24.2 mV at −6 dBFS. The delay of the flip-flops must stay near 5 ns for the budget to hold; half a period would break it.
      - The table "Excess loop delay" of ``doc/sizing.md``, which ``test_committed_files_equal_what_make_sizing_writes`` keeps equal to the run. The delay of the built retiming path is measured by the edge transient of the ``modulator`` bench, not built yet (``plan:study:behavioural_loop``).
+
+Findings of the review of the block work orders
+-----------------------------------------------
+
+These are the findings B1 to B5 of "Design review of the BAMRES plan", section "Review of the block work orders", in the project's words. B1 concerns the resistor temperature correction, which the bias block brought in. B2 to B5 concern the comparator, the DAC and the clock generator, which are not built yet, so their rows name the part and the bench that will carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - In the kit's ``libs.tech/ngspice`` library ngspice applies tc1 = −1.47e-3 to ``res_xhigh_po`` itself, so a bench that also scales the body length would count the drift twice (1.233 at −40 °C against the card's 1.110). In ``libs.tech/combined``, which ``signoff`` and the kit's xschem set-up load, the same strip reads flat, and the card's tc1 is −1.47e-3 − 5e-7·rs, so the correction is needed there and only there.
+     - major (refined)
+     - ``benches/tempco.py`` reads tc1, tc2 and tnom from the combined library's card, evaluates tc1 at the corner's sheet resistance, and scales only the body length of each ``res_xhigh_po`` instance against tnom. It refuses a netlist that loads ``libs.tech/ngspice`` or that it has corrected already. ``res_high_po`` and ``res_iso_pw``, which follow temperature in the combined library, are left alone. The sizing report shows f0 and Q under both libraries.
+     - Tests ``test_combined_library_reads_flat`` (the model in use must read flat before anything is corrected), ``test_corrected_strip_follows_card`` (a 0.35 × 200 µm strip through the correction and ngspice ``.op``: 1.1777 and 0.7839 against 1.1778 and 0.7839 from the card at typical rs, and the high-rs corner), ``test_netlist_refused`` and ``test_damaged_kit`` of ``benches/tests/test_tempco.py``. The ``bias`` datasheet runs its temperatures through the correction.
+   * - B2
+     - Where the comparator is still regenerating at the retiming edge, both flip-flops can capture the same value, so the differential DAC output is zero while ``dout`` reads ±1, an error that bypasses the noise shaping. In the review's loop model \|vy\| < 10 µV in 2.1e-3 of the periods, and DR ≥ 80 dB allows about 2.6e-6, which needs resolution down to about 5 nV.
+     - major
+     - The resolution target comes from the DR row. A bench sweeps the comparator's input down to 1 nV at the slowest corner and counts the cycles whose flip-flop outputs are not complementary.
+     - Not built yet: the ``comparator``, ``dac`` and ``clockgen`` blocks (``plan:block:comparator``, ``plan:block:dac``, ``plan:block:clockgen``) and their datasheets.
+   * - B3
+     - The comparator's kickback lands on ``vy`` and acts on the next decision, and only about 40 % of it reaches ``vx`` through C3. In the review's loop model ±2 fC per side changed SQNR by less than the scatter between runs, while +10 fC cost 33 dB at −60 dBFS and −10 fC cost 13 dB at −40 dBFS, so a limit derived through ``vx`` alone is wrong.
+     - major
+     - A provisional limit of 2 fC of differential kick per decision, measured at 10 µV and 10 mV of input, and a final check in the behavioural loop with the measured kick injected on ``vy`` in both signs, at most 0.5 dB loss of noise floor.
+     - Not built yet: the ``comparator`` datasheet (``plan:cace:comparator``) and the behavioural loop (``plan:study:behavioural_loop``).
+   * - B4
+     - A ``dout`` buffer on one retiming flip-flop only shifts that flip-flop's edges by 15.2/10.9 ps at tt and 22.0/13.0 ps at ss −40 °C (the kit's ``dfxtp_1`` tables), an up/down asymmetry of 2.2 to 4.5 ps against a limit of 2 ps.
+     - minor
+     - The other flip-flop gets an identical buffer with an equal dummy load.
+     - Not built yet: the ``dac`` block (``plan:block:dac``) and the edge transient of the ``modulator`` bench.
+   * - B5
+     - ngspice adds no device noise in a transient, so an erf fit of the comparator's decisions returns the rms of the ``trrandom`` sources placed in the bench, and the latch's own devices never enter it. The figure cannot fail.
+     - minor
+     - The sources are sized from a stated estimate (kT/C of the integration nodes and the input pair's noise over the integration time), the erf result is checked against that estimate within a factor of 2, and the figure is reported as an estimate.
+     - Not built yet: the ``comparator`` datasheet (``plan:cace:comparator``).

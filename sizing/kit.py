@@ -399,6 +399,12 @@ class Kit:
         return _polynomial_ratio(temperature, self.body_tc1(rs), self.body_tc2,
                                  self.body_tnom)
 
+    def xhigh_factor(self, temperature, corner="nom"):
+        """Body resistance of res_xhigh_po at temperature over its value at the card's tnom."""
+        rs = self.xhigh_rs[_checked(corner)]
+        delta = temperature - self.body_tnom
+        return 1.0 + self.body_tc1(rs) * delta + self.body_tc2 * delta * delta
+
     def ngspice_xhigh_ratio(self, temperature):
         return _polynomial_ratio(temperature, self.ngspice_body_tc1,
                                  self.ngspice_body_tc2, self.ngspice_tnom)

@@ -47,10 +47,19 @@ test pair-5 "sizes, type, device count and dummies of a pair are checked at thei
         [error_of {bamres::plan t [pair_params l 0.145]}] \
         [error_of {bamres::plan t [pair_params type nfet_03v3]}] \
         [error_of {bamres::plan t [pair_params devices {a} pattern AA]}] \
+        [error_of {bamres::plan t [pair_params dummies -1]}] \
         [error_of {bamres::plan t [pair_params dummies 0]}] \
         [error_of {bamres::plan t [pair_params dummies 4]}] \
         [error_of {bamres::plan t [pair_params dummies 5]}]
-} {{no error} {bamres: t: w = 0.415 um is below the minimum of 0.42 um} {bamres: t: l = 0.145 um is below the minimum of 0.15 um} {bamres: t: type = 'nfet_03v3' must be one of nfet_01v8, pfet_01v8} {bamres: t: a pair holds two to four devices, not 1} {bamres: t: dummies = '0' must be a whole number of units from 1 to 4} {no error} {bamres: t: dummies = '5' must be a whole number of units from 1 to 4}}
+} {{no error} {bamres: t: w = 0.415 um is below the minimum of 0.42 um} {bamres: t: l = 0.145 um is below the minimum of 0.15 um} {bamres: t: type = 'nfet_03v3' must be one of nfet_01v8, pfet_01v8} {bamres: t: a pair holds two to four devices, not 1} {bamres: t: dummies = '-1' must be a whole number of units from 0 to 4} {no error} {no error} {bamres: t: dummies = '5' must be a whole number of units from 0 to 4}}
+
+test pair-dummies-0 "a pair without dummies has no dummy device and still a body port on its ring" {
+    set plan [bamres::plan t [pair_params dummies 0]]
+    set names [lmap device [dict get $plan devices] {lindex $device 0}]
+    set labels [lmap label [dict get $plan labels] {lindex $label 0}]
+    list [llength [lsearch -all -regexp $names {^XD}]] [llength $names] [lindex [dict get $plan ports] end] \
+        [expr {"body" in $labels}]
+} {0 4 body 1}
 
 test pair-6 "the mirror shares its gate and source, and its dummies sit wholly on the body" {
     set plan [pair_plan mirror_load]

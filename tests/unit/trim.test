@@ -69,25 +69,28 @@ test trim-5 "res_in_dac holds the value of its parameter file in each resistor, 
 } 1
 
 # Every code of a res_trim cell in ngspice against the hand calculation:
-# the fixed part and the segments whose bit is set in series, each other
+# the fixed part and the segments in the chain in series, each other
 # segment shunted by the on-resistance of one transmission gate from its own
-# .op. The chain sits at 0.9 V, where the gates are weakest. Their
+# .op. The chain sits at the given level, 0.9 V by default, where the gates
+# are weakest. Their
 # resistance there moves by about 0.6 % for each mV, so the gate's .op is
 # centred on the chain and a chain whose switches count keeps 1 mV across.
-proc chain_codes {cell across} {
+proc chain_codes {cell across {level 0.9}} {
     set plan [plan_of $cell]
     set params [bamres::read_params [file join $::root cells $cell.tcl]]
     set bits [dict get $params bits]
     set l [expr {[dict exists $params switch_l] ? [dict get $params switch_l] : 0.15}]
-    set w 0.42
+    set wn [expr {[dict exists $params nmos_w] ? [dict get $params nmos_w] : 0.42}]
+    set wp [expr {[dict exists $params pmos_w] ? [dict get $params pmos_w] : 0.42}]
+    set inverted [expr {[dict exists $params short] && [dict get $params short] eq "high"}]
     set deck [deck_header "$cell, every code"]
     append deck ".include [file join $::root build spice $cell.spice]\n"
     append deck "X1 [dict get $plan ports] $cell\n"
-    append deck "Va a 0 [expr {0.9 + $across}]\nVb b 0 0.9\nVdd vdd 0 1.8\nVss vss 0 0\n"
+    append deck "Va a 0 [expr {$level + $across}]\nVb b 0 $level\nVdd vdd 0 1.8\nVss vss 0 0\n"
     for {set k 0} {$k < $bits} {incr k} {append deck "Vt$k trim$k 0 0\n"}
-    append deck "XNg xg gn yg 0 sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
-    append deck "XPg xg gp yg vdd sky130_fd_pr__pfet_01v8 w=$w l=$l\n"
-    set centre [expr {0.9 + $across / 2.0}]
+    append deck "XNg xg gn yg 0 sky130_fd_pr__nfet_01v8 w=$wn l=$l\n"
+    append deck "XPg xg gp yg vdd sky130_fd_pr__pfet_01v8 w=$wp l=$l\n"
+    set centre [expr {$level + $across / 2.0}]
     append deck "Vgn gn 0 1.8\nVgp gp 0 0\nVxg xg 0 [expr {$centre + 0.0005}]\nVyg yg 0 [expr {$centre - 0.0005}]\n"
     append deck ".control\nset num_threads=1\n"
     set codes [expr {1 << $bits}]
@@ -111,7 +114,7 @@ proc chain_codes {cell across} {
         set hand $fixed
         set k 0
         foreach value $segments {
-            set bit [expr {($code >> $k) & 1}]
+            set bit [expr {(($code >> $k) & 1) ^ $inverted}]
             set hand [expr {$hand + ($bit ? $value : $value * $ron / ($value + $ron))}]
             incr k
         }
@@ -131,6 +134,37 @@ test trim-6 "every code of res_trim_small matches the hand calculation within 2 
     }
     set bad
 } {}
+
+test trim-24 "every code of bias_rtrim near ground matches the hand calculation within 2 %, and R_bias falls as the code rises" {
+    lassign [chain_codes bias_rtrim 0.001 0.03] ron rows
+    puts [format "  switch on-resistance %.0f ohm at 30 mV" $ron]
+    set bad {}
+    set last {}
+    foreach row $rows {
+        lassign $row code hand simulated
+        puts [format "  code %2d: hand %.0f ohm, ngspice %.0f ohm" $code $hand $simulated]
+        if {abs($simulated / $hand - 1.0) > 0.02} {lappend bad $code}
+        if {$last ne "" && $simulated >= $last} {lappend bad "$code rises"}
+        set last $simulated
+    }
+    set bad
+} {}
+
+test trim-25 "res_trim takes short low or high, and folds its fixed part into the fewest legs no longer than leg" {
+    set base {primitive res_trim type res_high_po width 0.35 bits 4 unit 3056 fixed 177600}
+    set flat [bamres::plan t $base]
+    set folded [bamres::plan t [dict merge $base {leg 7}]]
+    set legs [lmap plan [list $flat $folded] {lindex [lsearch -inline -index 0 [dict get $plan segments] F] 1}]
+    set heights [lmap plan [list $flat $folded] {lindex [dict get $plan heights] 0}]
+    puts "  fixed part: $legs legs of $heights nm"
+    set values [lmap plan [list $flat $folded] {format %.0f [lindex [dict get $plan values] 0]}]
+    puts "  fixed part: $values ohm for 177600"
+    list $legs [expr {[lindex $heights 1] <= 7000 && [lindex $heights 1] > 6000}] \
+        [expr {abs([lindex $values 0] / 177600.0 - 1.0) < 0.005 && abs([lindex $values 1] / 177600.0 - 1.0) < 0.005}] \
+        [error_of {bamres::plan t [dict merge $base {short high}]}] \
+        [error_of {bamres::plan t [dict merge $base {short on}]}] \
+        [error_of {bamres::plan t [dict remove [dict merge $base {leg 7}] fixed]}]
+} {{118 24} 1 1 {no error} {bamres: t: short = 'on' must be low or high, the level of the bit that shorts its segment} {bamres: t: leg sets the legs of the fixed part, and there is none}}
 
 test trim-7 "every code of res_r2 matches the hand calculation within 2 %, and so does every step from code 0" {
     lassign [chain_codes res_r2 0.01] ron rows

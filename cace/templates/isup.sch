@@ -1,0 +1,70 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Supply current at the nominal, low and high supply} -420 -380 0 0 0.4 0.4 {}
+C {bias.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} -80 0 0 0 {name=p1 lab=vdd}
+C {devices/lab_pin.sym} -80 20 0 0 {name=p2 lab=0}
+C {devices/lab_pin.sym} -80 40 0 0 {name=p3 lab=gm_trim0}
+C {devices/lab_pin.sym} -80 60 0 0 {name=p4 lab=gm_trim1}
+C {devices/lab_pin.sym} -80 80 0 0 {name=p5 lab=gm_trim2}
+C {devices/lab_pin.sym} -80 100 0 0 {name=p6 lab=gm_trim3}
+C {devices/lab_pin.sym} 80 0 2 0 {name=p7 lab=vbn}
+C {devices/lab_pin.sym} 80 20 2 0 {name=p8 lab=vbp}
+C {devices/vsource.sym} -400 60 0 0 {name=Vvdd value="CACE\{vdd\}"}
+C {devices/lab_pin.sym} -400 30 0 0 {name=p9 lab=vdd}
+C {devices/lab_pin.sym} -400 90 0 0 {name=p10 lab=0}
+C {devices/vcvs.sym} -400 220 0 0 {name=Etrim0 value=CACE\{code[0]\}}
+C {devices/lab_pin.sym} -400 190 0 0 {name=p11 lab=gm_trim0}
+C {devices/lab_pin.sym} -400 250 0 0 {name=p12 lab=0}
+C {devices/lab_pin.sym} -440 200 0 0 {name=p13 lab=vdd}
+C {devices/lab_pin.sym} -440 240 0 0 {name=p14 lab=0}
+C {devices/vcvs.sym} -280 220 0 0 {name=Etrim1 value=CACE\{code[1]\}}
+C {devices/lab_pin.sym} -280 190 0 0 {name=p15 lab=gm_trim1}
+C {devices/lab_pin.sym} -280 250 0 0 {name=p16 lab=0}
+C {devices/lab_pin.sym} -320 200 0 0 {name=p17 lab=vdd}
+C {devices/lab_pin.sym} -320 240 0 0 {name=p18 lab=0}
+C {devices/vcvs.sym} -160 220 0 0 {name=Etrim2 value=CACE\{code[2]\}}
+C {devices/lab_pin.sym} -160 190 0 0 {name=p19 lab=gm_trim2}
+C {devices/lab_pin.sym} -160 250 0 0 {name=p20 lab=0}
+C {devices/lab_pin.sym} -200 200 0 0 {name=p21 lab=vdd}
+C {devices/lab_pin.sym} -200 240 0 0 {name=p22 lab=0}
+C {devices/vcvs.sym} -40 220 0 0 {name=Etrim3 value=CACE\{code[3]\}}
+C {devices/lab_pin.sym} -40 190 0 0 {name=p23 lab=gm_trim3}
+C {devices/lab_pin.sym} -40 250 0 0 {name=p24 lab=0}
+C {devices/lab_pin.sym} -80 200 0 0 {name=p25 lab=vdd}
+C {devices/lab_pin.sym} -80 240 0 0 {name=p26 lab=0}
+C {devices/code_shown.sym} 200 -380 0 0 {name=NGSPICE only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{root\}/build/cace/bias/dut/bias_CACE\{temperature\}.spice
+.temp CACE\{temperature\}
+.nodeset v(vbn)=0.5 v(vbp)=0.8
+
+.control
+set num_threads=1
+set results = ( )
+set live = 1
+
+* solve the nominal, low and high supply
+foreach supply CACE\{vdd\} CACE\{vdd_low\} CACE\{vdd_high\}
+  alter vvdd dc=$supply
+  op
+  let current = -i(vvdd)
+  let in1 = @m.x1.x1.xn13.msky130_fd_pr__nfet_01v8[id]
+  echo isup: $supply V supply current $&current A I(n1) $&in1 A
+  if in1 lt CACE\{ilive\}
+    echo isup: $supply V has no live operating point
+    set live = 0
+  end
+  set results = ( $results $&current )
+end
+
+* add the change from the low to the high supply
+let change = $results[3] - $results[2]
+if $live eq 1
+  echo $results $&change > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
+.endc
+"}

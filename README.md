@@ -2,7 +2,7 @@
 
 BAMRES is a Tcl library of Magic layout primitives for the sky130A kit, and the second-order continuous-time delta-sigma modulator with a single-OTA resonator loop filter that is laid out with it, for a microphone interface on a die that is short of space. Each primitive draws a cell from a small parameter file and writes that cell's SPICE subcircuit from the same parameters, so LVS compares two independent descriptions.
 
-This release holds the library core and its six primitives: the common-centroid MIM array, the interdigitated resistor array, the binary-weighted R and C trim banks, the common-centroid transistor pair, and the tap and deep n-well rings, with the check that proves every ring closed. It also holds the sizing study of the loop filter, which chooses the filter's values and materials and writes the parameter files of its passive cells. The OTA, bias, comparator, DAC, clock generator and the modulator itself are not built yet. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
+This release holds the library core and its six primitives: the common-centroid MIM array, the interdigitated resistor array, the binary-weighted R and C trim banks, the common-centroid transistor pair, and the tap and deep n-well rings, with the check that proves every ring closed. It also holds the sizing study of the loop filter, which chooses the filter's values and materials and writes the parameter files of its passive cells, and the first block, the constant-gm bias, with its schematic, layout and CACE datasheet. The OTA, comparator, DAC, clock generator and the modulator itself are not built yet. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ You need two commands.
 | Command | What it does |
 |---|---|
 | `make` | Installs what is missing (the Debian packages `patch`, `rsync` and `tcllib`, and a Python venv in `build/venv` from `requirements.txt`), then builds every cell of `cells/` into `build/` and prints the area of each. |
-| `make check` | Runs `make`, the unit tests and the tests of the sizing study, the ring check, `signoff run signoff/bamres.toml`, and the comparison of the built areas with the sign-off report, then prints `signoff/pending`. It prints the wall time of each step. |
+| `make check` | Runs `make`, the unit tests and the tests of the sizing study and the benches, the CACE datasheets, the ring check, `signoff run signoff/bamres.toml`, and the comparison of the built areas with the sign-off report, then prints `signoff/pending`. It prints the wall time of each step. |
 
 The project also needs these tools, which `make` checks for but does not install: Magic 8.3, Netgen, KLayout with its Python module at `PYTHON_EXE`, ngspice, the sky130A kit under `PDK_ROOT` (`/opt/pdk` when unset), and `signoff`, the sign-off command. `signoff run` judges what the build made: the kit's DRC and LVS, parasitic extraction, the benches and the specification table. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the design is not signed off.
 
@@ -99,6 +99,8 @@ Note that the kit's combined library cannot be used to simulate `res_iso_pw` in 
 | `bits` | number of segments, 1 to 6 |
 | `unit` | value of the smallest segment in ohms |
 | `fixed` | value of the part that is never shorted, in ohms, 0 when left out |
+| `leg` | longest leg of the fixed part in µm; the fixed part is folded into the fewest legs no longer than this, where left out its legs are as long as the unit's |
+| `short` | `low` (the default) to short a segment while its bit is low, `high` to short it while its bit is high |
 | `width` | strip width, 0.35 µm when left out |
 | `nmos_w`, `pmos_w` | widths of the transmission gate, at least 0.42 µm, 0.42 µm when left out |
 | `switch_l` | length of the transmission gate, at least 0.15 µm, 0.15 µm when left out |
@@ -106,7 +108,7 @@ Note that the kit's combined library cannot be used to simulate `res_iso_pw` in 
 | Port | Layer | Description |
 |---|---|---|
 | `a`, `b` | metal2 | ends of the chain, `a` at the fixed part |
-| `trimK` | metal2 | bit K, high to put segment K in the chain |
+| `trimK` | metal2 | bit K, which puts segment K in the chain while high (or while low with `short high`) |
 | `vdd`, `vss` | metal1 | supplies of the gates and their inverters, and the substrate |
 
 The resistance is the fixed part plus the code times the unit, plus the on-resistance of each gate that is closed. A gate of 0.42 µm by 0.15 µm reads 31 kΩ at 0.9 V in the unit test `trim-6`, and that value moves by about 0.6 % for each millivolt there, because both of its devices are weak at mid-rail. The segments lie in a row between two dummy pairs of legs, with the switch row below a channel, and a channel for the bits below the switch row.
@@ -150,7 +152,7 @@ The capacitance is the code times the unit. With `scaled`, every unit sees the s
 | `devices` | names of the devices, two to four |
 | `nets` | the drain, gate and source net of each device, as `NAME {d NET g NET s NET}`; a terminal left out is the net NAME_d, NAME_g or NAME_s |
 | `pattern` | one string of letters for each row, top row first, as for `mim_array` |
-| `dummies` | dummy units at each end of a row, 1 to 4, 1 when left out |
+| `dummies` | dummy units at each end of a row, 0 to 4, 1 when left out; 0 suits devices that match nothing, such as a start-up circuit |
 | `tolerance` | how far a centroid may lie from the centre, in unit pitches, 0.01 when left out |
 
 The default tolerance asks for a common centroid, as in `ABBA` or `ABBA`/`BAAB`. An interdigitated pattern such as `ABAB` needs a tolerance of 0.5. Devices that share a net are joined by it, so a mirror gives both devices the net of the gate and of the source, and a diode-connected device gives its drain the gate's net.
@@ -212,8 +214,65 @@ The cells of the loop filter (`mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `re
 | `pair_small` | nfet pair of 2 µm by 1 µm units, ABBA, p-tap ring | 2 units a side | 18.4 × 9.52 | 175.2 |
 | `ring_dnw` | `dnw` ring around `pair_small` | | 29.44 × 20.4 | 600.6 |
 | `abut_pairs` | `pair_ota_in` and `mirror_load` edge to edge | | 65.32 × 31.28 | 2,043.2 |
+| `bias_nmos` | n1 and n2 of `bias`, nfets of 10 µm by 2 µm, pattern BBABB | 1 and 4 units | 28.52 × 16.66 | 475.1 |
+| `bias_start` | start-up nfets of `bias`, pattern ABA, no dummies | 2 and 1 units | 14.72 × 16.32 | 240.2 |
+| `bias_pmos` | p1, p2 and the capacitor pc of `bias`, pfets of 4 µm by 4 µm, pattern CABBAC | 2 units each | 48.3 × 10.88 | 525.5 |
+| `bias_pullup` | start-up pull-up of `bias`, four 0.42 µm by 10 µm pfets in series, no dummies | | 28.06 × 8.5 | 238.5 |
+| `bias_rtrim` | R_bias, `res_high_po` chain of 4 bits shorted while high, fixed part folded into 7 µm legs | 177.6 kΩ + (15 − code) × 3.06 kΩ | 34.5 × 20.74 | 715.5 |
 
 C1 and C2 are drawn as two halves so that the block can connect each anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics. `res_r2` floats between the OTA outputs. Its drawn value at the nominal code is 40.8 MΩ, so that with the OTA's output resistance across it the filter sees 40 MΩ. `cap_trim_series` is not part of the loop filter: it is the C trim bank of the library, which carries the planted fault `trim_msb_open`.
+
+## Blocks
+
+A block is drawn from BAMRES cells. Its schematic `xschem/BLOCK.sch` with its symbol `xschem/BLOCK.sym` places the cells' symbols, and its layout script `layout/BLOCK.tcl` places the same cells on the grid, routes them, closes a p-tap ring around the block and labels the block's ports on metal in the top cell. `signoff` compares the two in LVS, so the block's layout and schematic are written apart from each other.
+
+| Step | Command | Output |
+|---|---|---|
+| Cell symbols | `make symbols` | `build/xschem/cells/CELL.sym` for every cell, from the `.subckt` line of its netlist, with the pins in port order and the cell's netlist as the symbol's definition |
+| Netlists | `make schematics` | `build/xschem/BLOCK.spice`, the block's subcircuit followed by those of its cells, for LVS and the benches |
+| Layout | `make layouts` | the five build files of the block, as for a cell |
+| Datasheet | `make cace` | a CACE run of `cace/BLOCK.yaml` in `build/cace/BLOCK`, then `benches/cace_check.py` on its results |
+
+`xschem/xschemrc` loads the kit's xschem set-up and puts `xschem/` and the cell symbols on the library path, so you open a schematic with `xschem --rcfile xschem/xschemrc xschem/bias.sch`. A symbol's pins sit at fixed places (the first half of the ports down the left side 20 units apart, the rest down the right), so a schematic's labels stay on them when the symbols are written again.
+
+A layout script calls `bamres::block` (`bamres/block.tcl`): `create` names the block and its ports, `add` places a cell's plan at a grid point with its nets, `trunk` runs one net on a metal4 trunk with a via stack and a metal3 drop from each of the cell's pins, `land`, `wire` and `via` draw single connections, `ring` closes the block's tap ring, `label` marks a port, and `finish` checks that every pin is connected and that nets keep their spacing before the plan is written.
+
+Every bench that runs at more than one temperature goes through `benches/tempco.py`, because the kit's combined library leaves `res_xhigh_po` flat over temperature. It scales the body length of each `res_xhigh_po` instance by the card's factor for the temperature and the corner's sheet resistance, and leaves `res_high_po` and `res_iso_pw`, which follow temperature there, alone. `make cace` writes the corrected netlists of each temperature of a datasheet into `build/cace/BLOCK/dut/`, and the templates include those.
+
+    python -m benches.tempco --temp 125 --res nom build/xschem/bias.spice build/bias_125.spice
+
+### Bias
+
+`bias` is a constant-gm reference in weak inversion. The reference device n1 (one 10 µm by 2 µm nfet unit, diode-connected) and n2 (four units, over R_bias) carry equal currents through the pfet mirror p1 and p2 (4 µm by 4 µm units, two each), so n2's source sits near UT·ln 4 above ground and gm of n1 times R_bias holds near ln(4)/n over process and temperature. R_bias is `bias_rtrim`, a `res_high_po` chain of a fixed part and four binary segments, drawn in the material of R_IN and R_DAC so that Gm·R_P holds. Each segment is shorted while its `gm_trim` bit is high, so R_bias falls from about 223 kΩ at code 0 to 179 kΩ at code 15 and Gm rises with the code, in uneven but monotonic steps. A pfet MOS capacitor on `vbp` is the stability capacitor. The start-up is an inverter (ns, with a weak pull-up of four 0.42 µm by 10 µm pfets in series, gates on `vbn`) whose output turns on the injector nk from `vbp` to `vbn` while `vbn` is low. Once the core runs, the pull-up still draws a small current, which the supply current below includes.
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground |
+| `gm_trim0` to `gm_trim3` | input | R_bias code, static, bit 3 the most significant; Gm rises with the code |
+| `vbn` | output | gate of n1: an nfet of the 10 µm by 2 µm unit with its source on `vss` carries the reference current I(n1) |
+| `vbp` | output | gate of the pfet mirror: a pfet of the 4 µm by 4 µm unit with its source on `vdd` carries I(n1)/2 |
+
+The OTA sets its input pair's current from these gates, so that its Gm follows 1/R_bias. Load `vbn` and `vbp` with gates only.
+
+The layout is 84.64 µm by 31.28 µm (2,647.5 µm²): the pfet cells along the top, the nfets and R_bias along the bottom, every net on a metal4 trunk over the cells, inside a p-tap ring.
+
+The datasheet is `cace/bias.yaml`. The figures below are from the `make cace` run at the desk on the netlists of this release (CACE 2.13.0, ngspice 45, run folder `RUN_2026-12-22_00-25-16`), at 1.8 V and code 8 unless the row says otherwise, over tt, ss, ff, sf and fs at −40, 27 and 125 °C, with the temperature correction applied.
+
+| Figure | tt 27 °C | Range | Limit |
+|---|---|---|---|
+| gm(n1)·R_bias, code 0 | 1.1173 | 1.0880 to 1.1389 (−2.6 % to +1.9 %) | ±5 % of tt 27 °C |
+| gm(n1)·R_bias, code 8 | 1.1158 | 1.0861 to 1.1380 (−2.7 % to +2.0 %) | ±5 % of tt 27 °C |
+| gm(n1)·R_bias, code 15 | 1.1143 | 1.0843 to 1.1368 (−2.7 % to +2.0 %) | ±5 % of tt 27 °C |
+| I(n1), code 0 | 210.8 nA | 163.8 to 273.8 nA | |
+| I(n1), code 8 | 236.8 nA | 184.4 to 307.2 nA | |
+| I(n1), code 15 | 264.3 nA | 206.4 to 341.6 nA | |
+| Supply current | 0.531 µA | 0.405 to 0.724 µA | at most 3 µA |
+| Supply current at 1.62 V, 1.98 V | 0.482, 0.601 µA | 0.363 to 0.804 µA | |
+| Change of supply current, 1.62 V to 1.98 V | 0.119 µA | 0.091 to 0.155 µA | |
+| Start-up, supply ramp of 1 µs from 0 V | 6.60 µs | 4.84 to 9.72 µs | starts |
+| Start-up, supply ramp of 1 ms from 0 V | 953 µs | 940 to 963 µs | starts |
+
+The start-up time is when I(n1) enters and stays within 1 % of its operating point. With the slow ramp the current follows the supply, so the time mostly measures the ramp. The weak-inversion expression of the thesis "A power-efficient Delta-Sigma ADC with a passive input stage for audio applications", Section 4.3.1, Equation 4.4, gives ln(4)/n = 0.990 for n = 1.4, and the test `test_bias.py` requires the simulated 1.1158 within a factor of 0.7 to 1.4 of it. Without the start-up devices the core stays dead at tt 27 °C from a zero initial condition, which the test applies as a patch to a copy of the schematic (`tests/faults/bias_no_startup.patch`).
 
 ## Sizing study
 
@@ -232,7 +291,7 @@ The figures are those of an ideal model with the ngspice noise of single devices
 
 `make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, one reads the built GDS files with KLayout from the venv, and some run ngspice on the kit's combined library, one thread each, in folders under `build/test-ngspice`. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
 
-`make test` then runs the tests of the sizing study in `sizing/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes.
+`make test` then runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files, the bias against its hand calculation, and that the bias stays dead without its start-up devices.
 
 A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`. It passes while its case fails and prints the miss, and it fails once its case passes, so that you drop the row.
 
