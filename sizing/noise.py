@@ -2,10 +2,10 @@
 
 import os
 import re
-import shutil
-import subprocess
 
 import numpy as np
+
+from benches import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -24,20 +24,12 @@ def library(pdk_root=None, kit="sky130A"):
     return path
 
 
-def run_deck(name, deck, timeout=300):
+def run_deck(name, deck):
     folder = os.path.join(ROOT, "build", "sizing-runs", name)
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    with open(os.path.join(folder, "deck.sp"), "w") as channel:
-        channel.write(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as problem:
-        raise NoiseError(f"ngspice {name}: {problem}")
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error|\berror:", output, re.M | re.I):
-        raise NoiseError(f"ngspice {name} failed:\n{output[-2000:]}")
+        output = ngspice.run(folder, deck)
+    except ngspice.NgspiceError as problem:
+        raise NoiseError(f"ngspice {name}: {problem}") from problem
     return folder, output
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from cace.parameter.parameter import Parameter
 
+from benches import ngspice
 from benches.cace_check import condition_values, read_datasheet
 from sizing.kit import read_kit
 
@@ -76,13 +77,7 @@ def device(cell, name, value):
 
 
 def run_ngspice(folder, deck_name):
-    result = subprocess.run(["ngspice", "--batch", deck_name], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^Error|[Ee]rror:", output, re.M):
-        raise AssertionError(f"ngspice in {folder} failed (exit {result.returncode}):\n{output}")
-    return output
+    return ngspice.run(folder, name=deck_name)
 
 
 # Device names

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import ngspice
 from benches.tempco import TempcoError, body_length_offset, correct, read_netlist, spice_number
 from sizing.kit import CORNERS, read_kit
 
@@ -33,17 +34,7 @@ def kit():
 
 def run_ngspice(name, deck):
     """Run a deck in its own folder under build/tempco-runs and return its output."""
-    folder = RUNS / name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^Error|[Ee]rror:", output, re.M):
-        raise AssertionError(f"ngspice {name} failed (exit {result.returncode}):\n{output}")
-    return output
+    return ngspice.run(RUNS / name, deck)
 
 
 def read_strips(name, kit, section, strips):

@@ -2,11 +2,11 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from benches import ngspice
 from sizing.kit import CORNERS, KitError, evaluate, read_kit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,17 +27,7 @@ def kit():
 
 def run_ngspice(name, deck):
     """Run a deck in its own folder under build/sizing-runs and return its output."""
-    folder = RUNS / name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^Error|[Ee]rror:", output, re.M):
-        raise AssertionError(f"ngspice {name} failed (exit {result.returncode}):\n{output}")
-    return output
+    return ngspice.run(RUNS / name, deck)
 
 
 def strip_readings(name, library, device="sky130_fd_pr__res_xhigh_po w=0.35 l=200"):

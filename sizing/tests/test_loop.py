@@ -3,8 +3,6 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import time
 
 import numpy as np
@@ -12,6 +10,7 @@ import pytest
 import scipy.linalg
 import scipy.signal
 
+from benches import ngspice
 from sizing import loop
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -231,18 +230,7 @@ def deck(pattern, delay, amplitude, f_in, title):
 
 
 def run_ngspice(name, text, edges):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    path = os.path.join(RUNS, name + ".cir")
-    with open(path, "w") as channel:
-        channel.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=RUNS, capture_output=True,
-                            text=True, timeout=300)
-    output = result.stdout + result.stderr
-    with open(os.path.join(RUNS, name + ".out"), "w") as channel:
-        channel.write(output)
-    assert result.returncode == 0, f"ngspice {name} exited with {result.returncode}:\n{output[-2000:]}"
-    assert not re.search(r"^\s*error|\berror:", output, re.M | re.I), output[-2000:]
+    output = ngspice.run(os.path.join(RUNS, name), text)
     values = {}
     for match in re.finditer(r"^\s*edge(\d+)\s*=\s*(\S+)", output, re.M):
         values[int(match.group(1))] = float(match.group(2))

@@ -2,8 +2,6 @@
 
 import math
 import random
-import shutil
-import subprocess
 from pathlib import Path
 
 import lcapy
@@ -11,6 +9,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
+from benches import ngspice
 from sizing import mna
 from sizing.mna import C1, C2, C3, R2, R_DAC, R_IN, Gm, Gamma, T, k_B, omega, s
 
@@ -368,21 +367,7 @@ def write_deck(values):
 
 
 def run_ngspice(deck, folder=RUN):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=120)
-    except subprocess.TimeoutExpired as problem:
-        raise RuntimeError(f"ngspice timed out in {folder}") from problem
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") or "error:" in line.lower()
-                                     for line in output.splitlines()):
-        raise RuntimeError(f"ngspice failed (exit {result.returncode}):\n{output}")
+    output = ngspice.run(folder, deck)
     table = folder / "ac.txt"
     if not table.is_file():
         raise RuntimeError(f"ngspice wrote no {table}:\n{output}")
