@@ -165,7 +165,7 @@ signoff: views
 	@$(SIGNOFF) run signoff/bamres.toml
 
 areas:
-	@tclsh checks/area_report.tcl $(BUILD)/signoff/bamres/report.json $(AREAS)
+	@tclsh checks/area_report.tcl $(BUILD)/signoff/bamres/report.json $(AREAS) $(BLOCK_AREAS)
 
 pending:
 	@echo "pending: open rows of signoff/pending"
