@@ -96,31 +96,17 @@ $(BUILD)/xschem/cells/%.sym: $(BUILD)/area/%.area xschem/cell_symbols.tcl
 	@mkdir -p $(@D)
 	@tclsh xschem/cell_symbols.tcl $(BUILD)/spice/$*.spice $@
 
-# Netlist a schematic for LVS with the project's rc ($(1) schematic, $(2) netlist).
-# xschem exits 0 after a missing symbol, so its log and netlist are read too.
-netlist = mkdir -p $(dir $(2)) "$$HOME/.xschem"; rm -f $(2); \
-	PDK_ROOT=$(PDK_ROOT) PDK=$(KIT) BAMRES_BUILD=$(BUILD) $(XSCHEM) -n -s -r -x -q --rcfile $(XSCHEMRC) \
-	    --tcl 'set lvs_netlist 1; set undo_type memory' -o $(dir $(2)) -N $(notdir $(2)) $(1) \
-	    </dev/null >$(2).log 2>&1; \
-	status=$$?; name=$(basename $(notdir $(1))); reason=; \
-	if line=$$(grep -m1 -i -E '^error|: error|symbol not found|unable to open|malformed|no matching' $(2).log); then \
-	    reason=$$(echo "$$line" | sed 's/^[a-z_]*(): //'); \
-	elif [ $$status != 0 ]; then reason="xschem exited with status $$status"; \
-	elif [ ! -s $(2) ]; then reason="no netlist written"; \
-	elif line=$$(grep -m1 'IS MISSING' $(2)); then reason=$$(echo "$$line" | sed 's/^\* *//'); \
-	elif ! grep -q -E "^\.subckt $$name [^ ]" $(2); then reason="no .subckt $$name with ports"; \
-	fi; \
-	if [ -n "$$reason" ]; then echo "xschem: $(1): $$reason" >&2; rm -f $(2); exit 1; fi; \
-	echo "xschem: $(2) from $(1)"
+# Netlist a schematic for LVS with the project's rc ($(1) schematic, $(2) netlist)
+netlist = PDK_ROOT=$(PDK_ROOT) PDK=$(KIT) BAMRES_BUILD=$(BUILD) XSCHEM=$(XSCHEM) bash xschem/netlist.sh $(1) $(2)
 
 # Netlists of the blocks' schematics, for LVS
 schematics: $(CELL_SYMBOLS) $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(CELL_SYMBOLS) $(XSCHEMRC)
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(CELL_SYMBOLS) $(XSCHEMRC) xschem/netlist.sh
 	@$(call netlist,$<,$@)
 
 # Schematics of the unit tests, netlisted by the tests themselves
-$(BUILD)/xschem-cases/%.spice: tests/cases/xschem/%.sch $(wildcard tests/cases/xschem/*.sym) $(CELL_SYMBOLS) $(XSCHEMRC)
+$(BUILD)/xschem-cases/%.spice: tests/cases/xschem/%.sch $(wildcard tests/cases/xschem/*.sym) $(CELL_SYMBOLS) $(XSCHEMRC) xschem/netlist.sh
 	@$(call netlist,$<,$@)
 
 # Unit tests, then the sizing study's tests

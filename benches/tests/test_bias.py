@@ -140,29 +140,11 @@ print gmr in1 in2
 # Start-up without the start-up circuit
 
 def netlist(schematic, output):
-    """Netlist a schematic with the project's rc, as the Makefile's netlist macro does."""
-    output.parent.mkdir(parents=True, exist_ok=True)
-    (Path(os.environ.get("HOME", "/")) / ".xschem").mkdir(parents=True, exist_ok=True)
-    output.unlink(missing_ok=True)
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="sky130A",
-                       BAMRES_BUILD="build")
-    result = subprocess.run(
-        ["xschem", "-n", "-s", "-r", "-x", "-q", "--rcfile", "xschem/xschemrc",
-         "--tcl", "set lvs_netlist 1; set undo_type memory", "-o", str(output.parent),
-         "-N", output.name, str(schematic)],
-        cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-        timeout=300)
-    log = result.stdout + result.stderr
-    output.with_name(output.name + ".log").write_text(log)
-    found = re.search(r"^error|: error|symbol not found|unable to open|malformed|no matching", log,
-                      re.I | re.M)
-    assert not found, f"xschem: {schematic}: {found.group(0)}\n{log}"
-    assert result.returncode == 0, f"xschem: {schematic}: exit {result.returncode}\n{log}"
-    assert output.is_file() and output.stat().st_size, f"xschem: {schematic}: no netlist written"
-    text = output.read_text()
-    assert "IS MISSING" not in text, f"xschem: {schematic}: a symbol is missing\n{text}"
-    assert re.search(r"^\.subckt bias \S", text, re.M), f"xschem: {schematic}: no .subckt bias"
-    return text
+    """Netlist a schematic with the project's rc through the script that make uses."""
+    result = subprocess.run(["bash", "xschem/netlist.sh", str(schematic), str(output)], cwd=ROOT,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, f"{result.stdout}{result.stderr}"
+    return output.read_text()
 
 
 def start_up(name, patch=None):

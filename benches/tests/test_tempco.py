@@ -2,7 +2,6 @@
 
 import dataclasses
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,26 +10,17 @@ import pytest
 
 from benches import ngspice
 from benches.tempco import TempcoError, body_length_offset, correct, read_netlist, spice_number
-from sizing.kit import CORNERS, read_kit
+from sizing.kit import CORNERS
+from sizing.tests.scratch_kit import kit_copy
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "tempco-runs"
 CASES = ROOT / "tests" / "cases" / "tempco"
 TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 STRIP = "sky130_fd_pr__res_xhigh_po_0p35 l=200"
+# The correction also opens the res_xhigh_po card of the rescap tree
+RESISTOR_CARDS = ["rescap/sky130_fd_pr__model__res.model.spice"]
 LENGTH = re.compile(r"(?<![^\s+])[lL]\s*=\s*([^\s=]+)")
-
-# Kit files that read_kit and the correction open outside the ngspice tree
-KIT_FILES = ["sky130.lib.spice", "rescap/sky130_fd_pr__model__res.model.spice"] + [
-    f"continuous/{name}" for name in
-    ["models_resistors.spice", "models_capacitors.spice"]
-    + [f"parameters_{group}_{corner}.spice" for group in ("res", "cap") for corner in CORNERS]]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return read_kit()
-
 
 def run_ngspice(name, deck):
     """Run a deck in its own folder under build/tempco-runs and return its output."""
@@ -265,19 +255,6 @@ def test_other_devices_only(kit):
 
 # Kit failures
 
-def kit_copy(tmp_path, kit):
-    """Copy the kit's combined files into a scratch kit and link the rest."""
-    source = kit.pdk_root / kit.name
-    target = tmp_path / "sky130A"
-    for name in KIT_FILES:
-        destination = target / "libs.tech" / "combined" / name
-        destination.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source / "libs.tech" / "combined" / name, destination)
-    (target / "libs.tech" / "ngspice").symlink_to(source / "libs.tech" / "ngspice")
-    (target / "libs.ref").symlink_to(source / "libs.ref")
-    return target
-
-
 @pytest.mark.parametrize("file, pattern, replacement, message", [
     pytest.param(None, None, None, None, id="intact"),
     pytest.param("continuous/models_resistors.spice", None, None,
@@ -299,7 +276,7 @@ def kit_copy(tmp_path, kit):
                  "sky130_fd_pr__res_xhigh_po_0p69 does not pass l", id="variant-length"),
 ])
 def test_damaged_kit(tmp_path, monkeypatch, kit, file, pattern, replacement, message):
-    target = kit_copy(tmp_path, kit)
+    target = kit_copy(tmp_path, kit, extra=RESISTOR_CARDS)
     monkeypatch.setenv("PDK_ROOT", str(target.parent))
     if file is None:
         text, count = correct(strip_line("x"), 27.0, "nom")

@@ -9,14 +9,9 @@ import numpy as np
 import pytest
 
 from sizing import design, mna, noise
-from sizing.kit import KitError, read_kit
+from sizing.kit import KitError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return read_kit()
 
 
 @pytest.fixture(scope="module")

@@ -1,29 +1,17 @@
 # Kit reader tests
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
 from benches import ngspice
 from sizing.kit import CORNERS, KitError, evaluate, read_kit
+from sizing.tests.scratch_kit import kit_copy
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "sizing-runs"
 TEMPERATURES = (-40.0, 27.0, 125.0)
-
-# Kit files that read_kit opens outside the ngspice tree
-COMBINED_FILES = ["sky130.lib.spice"] + [
-    f"continuous/{name}" for name in
-    ["models_resistors.spice", "models_capacitors.spice"]
-    + [f"parameters_{group}_{corner}.spice" for group in ("res", "cap") for corner in CORNERS]]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return read_kit()
-
 
 def run_ngspice(name, deck):
     """Run a deck in its own folder under build/sizing-runs and return its output."""
@@ -54,20 +42,6 @@ end
     readings = {float(temperature): float(value) for temperature, value in found}
     assert sorted(readings) == sorted(TEMPERATURES), f"{name}: readings missing:\n{output}"
     return readings
-
-
-def kit_copy(tmp_path, kit, link_ngspice=True):
-    """Copy the combined files into a scratch kit and link the ngspice tree."""
-    source = kit.pdk_root / kit.name
-    target = tmp_path / "sky130A"
-    for name in COMBINED_FILES:
-        destination = target / "libs.tech" / "combined" / name
-        destination.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source / "libs.tech" / "combined" / name, destination)
-    if link_ngspice:
-        (target / "libs.tech" / "ngspice").symlink_to(source / "libs.tech" / "ngspice")
-        (target / "libs.ref").symlink_to(source / "libs.ref")
-    return target
 
 
 def damage(path, pattern, replacement):
