@@ -117,6 +117,11 @@ test: views schematics
 # CACE datasheets of the blocks, each on its own netlists and run path.
 # The templates include the DUT netlist of their temperature from build/cace/NAME/dut,
 # with res_xhigh_po corrected by benches.tempco, because CACE offers no hook for it.
+# Each plan cace/NAME_LOOP.loopbreak of a block gives NAME_LOOP_T.spice, its copy with
+# that loop broken, for a loop-gain bench. The ota benches include the bias netlists,
+# so bias runs first in the sorted list. CACE exits non-zero when a result fails, which
+# a datasheet with a listed miss (miss:cace:NAME:RESULT in signoff/pending) accepts once
+# benches/cace_check.py has passed every other result and found each listed one failing.
 cace: schematics
 	@mkdir -p "$$HOME/.xschem"
 	@for name in $(DATASHEETS); do \
@@ -126,6 +131,11 @@ cace: schematics
 	    for temperature in $$temperatures; do \
 	        $(VENV)/bin/python -m benches.tempco --temp $$temperature --res nom \
 	            $(BUILD)/xschem/$$name.spice $$folder/dut/$${name}_$$temperature.spice || exit 1; \
+	        for plan in cace/$${name}_*.loopbreak; do \
+	            [ -f "$$plan" ] || continue; \
+	            $(VENV)/bin/python -m benches.loopbreak $$plan $$folder/dut/$${name}_$$temperature.spice \
+	                $$folder/dut/$$(basename $$plan .loopbreak)_$$temperature.spice >/dev/null || exit 1; \
+	        done; \
 	    done; \
 	    touch $$folder/start; \
 	    echo "cace: $$sheet on $(CACE_JOBS) jobs, log in $$folder/cace.log"; \
@@ -135,7 +145,7 @@ cace: schematics
 	    status=$$?; \
 	    [ $$status = 0 ] || { tail -n 30 $$folder/cace.log; echo "cace: $$sheet: cace exited with status $$status" >&2; }; \
 	    $(VENV)/bin/python -m benches.cace_check check $$sheet $$folder --since $$folder/start || exit 1; \
-	    [ $$status = 0 ] || exit 1; \
+	    [ $$status = 0 ] || grep -q "^miss:cace:$$name:" signoff/pending || exit 1; \
 	done
 
 # Loop-filter sizing: writes the filter's parameter files and doc/sizing.md

@@ -15,8 +15,11 @@ class CheckError(Exception):
     pass
 
 
-# Limits relative to the value at the typical default conditions, by datasheet and parameter
-RELATIVE_LIMITS = {("bias", "gmr"): 0.05}
+# Limits relative to the value at the typical default conditions, by datasheet and
+# parameter, for every result of the parameter or, as a dictionary, for some
+RELATIVE_LIMITS = {("bias", "gmr"): 0.05, ("ota", "dc"): {"gmr": 0.05}}
+
+PENDING = Path("signoff/pending")
 
 SUMMARY_COLUMNS = ["Parameter", "Tool", "Result", "Min Limit", "Min Value", "Typ Target",
                    "Typ Value", "Max Limit", "Max Value", "Status"]
@@ -174,7 +177,26 @@ def read_summary(path):
     return rows
 
 
-def check_summary(sheet, run):
+def read_misses(path, block):
+    """Results of a datasheet that signoff/pending lists as misses, as {result: reason}."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        raise CheckError(f"{path}: cannot read") from None
+    misses = {}
+    prefix = f"miss:cace:{block}:"
+    for line in lines:
+        words = line.split(None, 1)
+        if words and words[0].startswith(prefix):
+            result = words[0][len(prefix):]
+            if not result or len(words) < 2:
+                raise CheckError(f"{path}: '{line.strip()}' needs a result and a reason")
+            misses[result] = words[1].strip()
+    return misses
+
+
+def check_summary(sheet, run, misses=None):
+    misses = misses or {}
     path = run / "summary.md"
     rows = read_summary(path)
     expected = []
@@ -183,7 +205,11 @@ def check_summary(sheet, run):
             display = (spec or {}).get("display") or parameter.get("display") or name
             expected.append((name, result, display))
 
-    # Expect one passing row for every result, in the datasheet's order
+    for result in misses:
+        if result not in [item[1] for item in expected]:
+            raise CheckError(f"{path}: the listed miss {result} is no result of the datasheet")
+
+    # Expect one passing row for every result, in the datasheet's order, or a listed miss
     for index, (name, result, display) in enumerate(expected):
         if index >= len(rows):
             raise CheckError(f"{path}: no row for {name} {result}")
@@ -191,6 +217,14 @@ def check_summary(sheet, run):
         if (row[0], row[2]) != (display, result):
             raise CheckError(f"{path}: row {index + 1} is {row[2]} ('{row[0]}'), expected {result}")
         status = row[9].split()[0] if row[9].split() else "blank"
+        if result in misses:
+            if status == "Pass":
+                raise CheckError(f"{path}: {name} {result} passes, so its miss row must be dropped")
+            if status != "Fail":
+                raise CheckError(f"{path}: {name} {result} reads {status}, not a measured miss")
+            print(f"cace_check: {sheet['name']} {result}: minimum {row[4]}, typical {row[6]}, "
+                  f"maximum {row[8]}, Fail, listed miss: {misses[result]}")
+            continue
         if status != "Pass":
             raise CheckError(f"{path}: {name} {result} reads {status}")
         print(f"cace_check: {sheet['name']} {result}: minimum {row[4]}, typical {row[6]}, "
@@ -293,8 +327,11 @@ def check_relative(sheet, name, results, tolerance):
     if reference not in results:
         raise CheckError(f"{name}: no result at {describe(reference)}")
 
+    limits = tolerance if isinstance(tolerance, dict) else {result: tolerance for result in parameter["spec"]}
     lines = []
-    for result in parameter["spec"]:
+    for result, tolerance in limits.items():
+        if result not in parameter["spec"]:
+            raise CheckError(f"{name}: no result {result}, which has a relative limit")
         center = results[reference][result]
         if center <= 0.0:
             raise CheckError(f"{name} {result}: {center:g} at {describe(reference)} is not positive")
@@ -311,16 +348,18 @@ def check_relative(sheet, name, results, tolerance):
     return lines
 
 
-def check(datasheet, runs, since):
+def check(datasheet, runs, since, pending=PENDING):
     sheet = read_datasheet(datasheet)
     block = sheet["name"]
+    misses = read_misses(pending, block)
     for (sheet_name, name) in RELATIVE_LIMITS:
         if sheet_name == block and name not in sheet["parameters"]:
             raise CheckError(f"{datasheet}: no parameter {name}, which has a relative limit")
     run = new_run(runs, since)
     print(f"cace_check: {block}: run {run}")
-    count = check_summary(sheet, run)
-    print(f"cace_check: {block}: {count} results pass in {run / 'summary.md'}")
+    count = check_summary(sheet, run, misses)
+    print(f"cace_check: {block}: {count - len(misses)} results pass and {len(misses)} listed misses "
+          f"fail in {run / 'summary.md'}")
     for name in sheet["parameters"]:
         results = read_results(sheet, run, name)
         print(f"cace_check: {block} {name}: {len(results)} condition sets")
@@ -343,13 +382,14 @@ def main(argv=None):
     checking.add_argument("datasheet")
     checking.add_argument("runs", help="run path given to cace")
     checking.add_argument("--since", required=True, help="stamp file touched before cace started")
+    checking.add_argument("--pending", default=str(PENDING), help="list of unmet figures with miss:cace rows")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "temperatures":
             print("\n".join(temperatures(read_datasheet(arguments.datasheet))))
         else:
-            check(arguments.datasheet, arguments.runs, arguments.since)
+            check(arguments.datasheet, arguments.runs, arguments.since, arguments.pending)
     except CheckError as error:
         print(f"cace_check: {error}", file=sys.stderr)
         return 1

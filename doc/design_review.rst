@@ -233,3 +233,58 @@ These are the findings B1 to B5 of "Design review of the BAMRES plan", section "
      - minor
      - The sources are sized from a stated estimate (kT/C of the integration nodes and the input pair's noise over the integration time), the erf result is checked against that estimate within a factor of 2, and the figure is reported as an estimate.
      - Not built yet: the ``comparator`` datasheet (``plan:cace:comparator``).
+
+Review of the OTA change
+------------------------
+
+The OTA as built changes the plan in four ways. The pair's tail node is held by a replica loop, whose replica sees the input common mode through two resistors of 5 MΩ from the OTA's inputs, so the inputs load ``vx``. The NMOS cascode gate follows the tail node instead of a fixed voltage. The CMFB is a two-pair sense with a diode-connected control and a controlled part of each load beside a fixed part, instead of an active mirror with Rcomp and Ccomp, because the OTA's output resistance of about 1 GΩ already gives the common-mode loop more than 60 dB of gain and an active mirror would have needed several pF of Ccomp for 60° of phase margin with loads 16 µm long. No MIM capacitor is used in the OTA. A description of the change and the netlist of its first version went to one reviewer who had no part in it, with only the requirements. The review worked its cases in ngspice 45 on the kit's combined library, at every corner and temperature, and found the eight faults below. It found the start-up, the tracking of the cascode gate and the small-signal CMFB loop of that version sound. The design was changed for O1, O2 (in part), O4 and O8 afterwards, and the figures of the last column are from the ``ota`` datasheet (``cace/draft/ota.yaml``) on the netlist as built, in the run named in the README, which ``make check`` does not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The replica loop had 17° to 28° of phase margin at its crossover of 1.4 to 1.8 MHz with 2 pF of common-mode capacitance at ``vx``, and −1° to 13° with 50 fF. A 5 nA kick into the tail node still rang after 30 µs at tt and fs −40 °C, with ±40 mV on the output common mode.
+     - blocker
+     - The gate node ``dr`` of the tail sink carries about 0.5 pF of nfet gate capacitance (cell ``ota_ncap``, two 10 µm by 3 µm units).
+     - Parameter ``tail`` of the datasheet (``ota_tail.sch``): the loop broken at the sink's gates, their capacitance held on ``dr`` by a second copy of the sink's cell, the inputs fed through R_IN and R_DAC with C1 floating, at least 60° at every corner and temperature.
+   * - O2
+     - The sense pairs of the first CMFB left their linear range within ±200 mV a side, so the output common mode moved by 110 to 200 mV with the swing, and at −40 °C with the input common mode at 0.925 V the output resistance fell to 239 MΩ a side against 408 MΩ.
+     - major
+     - The sense pairs are 0.42 µm by 4 µm nfets, the reference of the CMFB is the input common mode, and the pfet cascode bias is a long diode over two in parallel, which keeps both the cascodes and the loads saturated from −40 to 125 °C.
+     - Partly. Result ``rout`` of the parameter ``dc`` of the datasheet gives the output resistance about rest only. Sweeps of the differential output to ±0.41 V without R2, tried at the desk, read 724 to 830 MΩ a side at tt, ss and fs −40 °C where they converge, but at −40 °C the output common mode still moves by more than 100 mV at ±200 mV a side and ngspice lost the operating point of some of them for some orderings of the netlist, so the limit over the swing has no bench yet (``plan:cace:ota``).
+   * - O3
+     - The replica's gate follows ``vx`` through its resistors and its gate capacitance, about 1.2 µs late, so a step of the input common mode reaches the output common mode amplified: a gain of 0.9 at 20 kHz and 3.4 at 100 kHz at tt 27 °C, and a fall of 245 mV for a ramp of 50 mV in 10 µs at ss −40 °C.
+     - major
+     - Not fixed. The resistors are 5 MΩ as built against the 12.9 MΩ of the reviewed netlist, which shortens the delay by about 2.6. A capacitor from each input to the replica's gate would shorten it further.
+     - Nothing yet. No bench steps the input common mode.
+   * - O4
+     - Gm of each side spread by 3.9 % to 5.0 % (one sigma) with mismatch, mostly from the single 4 µm by 4 µm pfet that feeds the replica, and Q of the loop filter is about three times as sensitive as Gm.
+     - major
+     - The replica is fed by four bias units, two in series twice, so the feed keeps the bias unit's size and current and its own mismatch halves. The replica is five units, made 4.36 µm wide so that Gm at code 8 lands on the study's value.
+     - The ``ota`` bench of ``signoff`` prints ``gm_us`` for each of its 40 mismatch samples beside ``offset_mv``. The trim search of the loop filter (``plan:block:loopfilter``) must adjust ``gm_trim`` as well as ``r2_trim``.
+   * - O5
+     - The resistors from the inputs to the replica's gate load each ``vx`` node to the common mode, which the sizing study does not include. With 5 MΩ and an assumed C1 of 3 pF, Q fell from 0.644 to 0.546 and f0 rose by 3 %.
+     - minor
+     - Not fixed in the study. The resistors are drawn at 5 MΩ (cell ``ota_rx``), and the loop filter must put their conductance into R_P.
+     - Nothing yet. The loop filter (``plan:block:loopfilter``) carries it.
+   * - O6
+     - The combined library's ``res_xhigh_po`` gives ``.noise`` only the thermal noise of its heads: a strip of 1.29 MΩ reads 1.93 nV/√Hz against 146 nV/√Hz from 4kTR. Any ``.noise`` run that holds R2 or the OTA's input resistors in this material leaves them noiseless.
+     - major
+     - Not fixed. The OTA's own noise bench drives its inputs from ideal sources, so its ``res_xhigh_po`` resistors only move the common mode there. The loop filter's noise benches must add the thermal noise of every ``res_xhigh_po`` body themselves.
+     - Unit test ``resistor-xhigh-noise``, listed as ``miss:resistor-xhigh-noise`` in ``signoff/pending``, with a ``res_high_po`` strip of the same value as its control.
+   * - O7
+     - The OTA's noise at the modulator input was 27.7 to 38.2 µV over the band in the reviewer's runs, 87 % from the input pair, and the reviewer had no full-scale value to judge it by.
+     - minor
+     - None needed for DR: against the full scale of 1.8 V peak, 43 µV of total noise leaves 89.4 dB. The plan's budget for the OTA's thermal part alone (98 dB below full scale) is not met, see ``plan:cace:ota``.
+     - Parameter ``noise`` of the datasheet.
+   * - O8
+     - The DC operating point sometimes converged to a point with nodes far outside the rails (the tail node at −0.76 V, an inner node at 4.8e8 V), in 2 of 30 mismatch runs and at single corners.
+     - minor
+     - Every bench sets its node guesses from operating points read at tt and moves them with temperature, checks its operating point against the rails, tries again with another shunt conductance, and writes no result when no point is sane, so that CACE fails. The datasheet's small-signal DC figures come from one continuous sweep from the operating point.
+     - Not fully. The four templates of ``cace/draft/ota.yaml`` do all of this, but in the run named in the README the DC walk still lost its operating point at ff, sf and fs −40 °C under the ngspice settings that CACE writes (``ngbehavior=hsa``), so the datasheet is not yet run by ``make check`` (``plan:cace:ota``).

@@ -15,6 +15,7 @@ from cace.parameter.parameter_ngspice import ParameterNgspice
 from cace.common.cace_read import validate_datasheet
 from cace.common.cace_write import markdown_summary
 
+from benches import cace_check
 from benches.cace_check import CheckError, check, read_datasheet, swept_conditions, temperatures
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -481,3 +482,56 @@ def test_command_temperatures():
     assert result.returncode == 0 and result.stdout.split() == ["-40", "27", "125"], result.stdout
     result = run_command("temperatures", CASES / "missing.yaml")
     assert result.returncode == 1 and "missing.yaml: cannot read" in result.stderr, result.stderr
+
+
+# Misses listed in the pending file
+
+def check_with_pending(runs, text):
+    pending = runs.parent / "pending"
+    pending.write_text(text)
+    check(str(SMALL), str(runs), str(runs.parent / "start"), pending)
+
+
+def test_listed_miss_is_printed(runs, capsys):
+    write_run(runs, good_values(), statuses={"isup": {"maximum": "fail"}})
+    check_with_pending(runs, "plan:other   a part\nmiss:cace:bias:isup   4.1 uA at 125 C, three attempts\n")
+    output = capsys.readouterr().out
+    assert "isup: minimum" in output and "Fail, listed miss: 4.1 uA at 125 C, three attempts" in output, output
+    assert "2 results pass and 1 listed misses fail" in output, output
+
+
+@pytest.mark.parametrize("text, statuses, result_types, message", [
+    pytest.param("miss:cace:bias:isup  old\n", None, None, "isup isup passes, so its miss row must be dropped",
+                 id="stale"),
+    pytest.param("miss:cace:bias:isup  old\n", None, {"isup": ResultType.ERROR}, "reads Error, not a measured miss",
+                 id="error"),
+    pytest.param("miss:cace:bias:nokit  old\n", None, None, "the listed miss nokit is no result", id="unknown"),
+    pytest.param("miss:cace:bias:isup\n", {"isup": {"maximum": "fail"}}, None, "needs a result and a reason",
+                 id="no-reason"),
+    pytest.param("miss:cace:other:isup  elsewhere\n", {"isup": {"maximum": "fail"}}, None, "isup isup reads Fail",
+                 id="other-block"),
+])
+def test_listed_miss_refused(runs, text, statuses, result_types, message):
+    write_run(runs, good_values(), statuses=statuses, result_types=result_types)
+    with pytest.raises(CheckError, match=re.escape(message)):
+        check_with_pending(runs, text)
+
+
+def test_missing_pending_file(runs):
+    write_run(runs, good_values())
+    with pytest.raises(CheckError, match="cannot read"):
+        check(str(SMALL), str(runs), str(runs.parent / "start"), runs.parent / "nothing")
+
+
+def test_relative_limit_of_one_result(runs, monkeypatch, capsys):
+    # code 0 drifts past 5 % while only code 8 carries the relative limit, and then the reverse
+    values = good_values()
+    values["gmr"][gmr_key("ss", "125")][0] *= 1.08
+    write_run(runs, values)
+    monkeypatch.setitem(cace_check.RELATIVE_LIMITS, ("bias", "gmr"), {"gmr_code8": 0.05})
+    run_check(runs)
+    assert "gmr gmr_code8: -3.00 % to +1.50 %" in capsys.readouterr().out
+    monkeypatch.setitem(cace_check.RELATIVE_LIMITS, ("bias", "gmr"), {"gmr_code0": 0.05})
+    expect_failure(runs, "gmr gmr_code0: 1.21565 at corner=ss temperature=125 is +8.54 %")
+    monkeypatch.setitem(cace_check.RELATIVE_LIMITS, ("bias", "gmr"), {"nokit": 0.05})
+    expect_failure(runs, "gmr: no result nokit, which has a relative limit")

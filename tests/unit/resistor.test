@@ -112,6 +112,32 @@ miss_test resistor-iso-combined "res_iso_pw divides correctly in the combined li
     expr {abs($mid - $hand) < 0.002}
 } 1
 
+# The combined library's res_xhigh_po gives .noise only the thermal noise of
+# its heads, not of its body. This case compares the output noise of a strip
+# of about 1 MOhm, open at its far end, with 4kTR of its DC resistance; a
+# res_high_po strip of the same value in the same deck is the control.
+miss_test resistor-xhigh-noise "res_xhigh_po carries the thermal noise of its body in .noise" {
+    set deck [deck_header "res_xhigh_po noise"]
+    append deck "Va a 0 dc 0.1 ac 1\n"
+    append deck "X1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=175\nRb b 0 1e15\nVx b x 0\n"
+    append deck "X2 a c 0 sky130_fd_pr__res_high_po_0p35 l=1000\nRc c 0 1e15\n"
+    append deck "Vo o 0 0\nX3 a o 0 sky130_fd_pr__res_xhigh_po_0p35 l=175\n"
+    append deck "Vp p 0 0\nX4 a p 0 sky130_fd_pr__res_high_po_0p35 l=1000\n"
+    append deck ".control\nset num_threads=1\nop\nlet rx = 0.1 / i(vo)\nlet rh = 0.1 / i(vp)\nprint rx rh\n"
+    append deck "noise v(b) va dec 1 1e3 1e3\nlet nx = onoise_spectrum\nprint nx\nsetplot const\n"
+    append deck "noise v(c) va dec 1 1e3 1e3\nlet nh = onoise_spectrum\nprint nh\n.endc\n.end\n"
+    set values [ngspice_values [run_ngspice resistor-xhigh-noise $deck]]
+    set four_kt [expr {4 * 1.380649e-23 * 300.15}]
+    set wanted_x [expr {sqrt($four_kt * abs([dict get $values rx]))}]
+    set wanted_h [expr {sqrt($four_kt * abs([dict get $values rh]))}]
+    puts [format "  res_xhigh_po %.0f ohm: %.2f nV/rtHz, 4kTR %.2f nV/rtHz" [dict get $values rx] [expr {[dict get $values nx] * 1e9}] [expr {$wanted_x * 1e9}]]
+    puts [format "  res_high_po %.0f ohm: %.2f nV/rtHz, 4kTR %.2f nV/rtHz" [dict get $values rh] [expr {[dict get $values nh] * 1e9}] [expr {$wanted_h * 1e9}]]
+    if {abs([dict get $values nh] / $wanted_h - 1.0) > 0.05} {
+        error "the res_high_po control reads [dict get $values nh] V/rtHz against $wanted_h"
+    }
+    expr {abs([dict get $values nx] / $wanted_x - 1.0) < 0.05}
+} 1
+
 # The same device from the kit's ngspice library, which has no parasitic
 # diodes, at zero bias of the deep n-well against the lower end
 test resistor-8 "res_iso_pw values agree with the kit's ngspice library within 0.5 %" {

@@ -219,7 +219,18 @@ The cells of the loop filter (`mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `re
 | `bias_pmos` | p1, p2 and the capacitor pc of `bias`, pfets of 4 µm by 4 µm, pattern CABBAC | 2 units each | 48.3 × 10.88 | 525.5 |
 | `bias_pullup` | start-up pull-up of `bias`, four 0.42 µm by 10 µm pfets in series, no dummies | | 28.06 × 8.5 | 238.5 |
 | `bias_rtrim` | R_bias, `res_high_po` chain of 4 bits shorted while high, fixed part folded into 7 µm legs | 177.6 kΩ + (15 − code) × 3.06 kΩ | 34.5 × 20.74 | 715.5 |
-
+| `ota_ntail` | OTA sinks from `vbn`: the two CMFB tails and the feeds of the `vcp` and load diodes, nfets of 10 µm by 2 µm | 1 unit each | 18.86 × 28.22 | 532.2 |
+| `ota_ncas` | OTA nfet cascodes of both sides and of the replica, and the `vcn` diode, 10 µm by 2 µm | 1 unit each | 18.4 × 27.88 | 513.0 |
+| `ota_cms` | CMFB sense pairs, nfets of 0.42 µm by 4 µm, BCAD/DACB | 2 units each | 40.48 × 12.58 | 509.2 |
+| `ota_nrep` | replica of the input pair and the tail sink of three long units in series, 4.36 µm by 4 µm | 5 and 1 units | 39.56 × 19.04 | 753.2 |
+| `ota_pb` | replica feed of two bias units in series, twice, and the `vcn` feed, pfets of 4 µm by 4 µm, no dummies | 2, 2 and 1 units | 30.82 × 10.54 | 324.8 |
+| `ota_pcas` | OTA pfet cascodes, 4 µm by 4 µm | 1 unit each | 26.22 × 10.2 | 267.4 |
+| `ota_ncap` | compensation of the replica loop, nfet gate capacitance of 10 µm by 3 µm, no dummies | 2 units | 12.42 × 14.96 | 185.8 |
+| `ota_load` | fixed part of the OTA loads and its diode, pfets of 0.5 µm by 16 µm, no dummies | 4, 4 and 6 units | 40.94 × 19.72 | 807.3 |
+| `ota_cmp` | controlled part of the OTA loads and the CMFB diode, pfets of 0.42 µm by 4 µm, no dummies | 2, 2 and 4 units | 17.02 × 12.58 | 214.1 |
+| `ota_pdi` | CMFB sense-side diode and the `vcp` diode, pfets of 0.42 µm by 8 µm, no dummies | 5, 1 and 2 units | 24.84 × 13.94 | 346.3 |
+| `ota_rtail` | R_tail and the replica's, `res_high_po`, BBBABBBBABBB | 26.8 kΩ and 134 kΩ | 10.12 × 20.74 | 209.9 |
+| `ota_rx` | the replica's sense resistors and the `vcn` offset resistor, `res_xhigh_po`, 56 strips | 2 × 5 MΩ and 1.67 MΩ | 34.5 × 37.74 | 1,302.0 |
 C1 and C2 are drawn as two halves so that the block can connect each anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics. `res_r2` floats between the OTA outputs. Its drawn value at the nominal code is 40.8 MΩ, so that with the OTA's output resistance across it the filter sees 40 MΩ. `cap_trim_series` is not part of the loop filter: it is the C trim bank of the library, which carries the planted fault `trim_msb_open`.
 
 ## Blocks
@@ -274,6 +285,49 @@ The datasheet is `cace/bias.yaml`. The figures below are from the `make cace` ru
 
 The start-up time is when I(n1) enters and stays within 1 % of its operating point. With the slow ramp the current follows the supply, so the time mostly measures the ramp. The weak-inversion expression of the thesis "A power-efficient Delta-Sigma ADC with a passive input stage for audio applications", Section 4.3.1, Equation 4.4, gives ln(4)/n = 0.990 for n = 1.4, and the test `test_bias.py` requires the simulated 1.1158 within a factor of 0.7 to 1.4 of it. Without the start-up devices the core stays dead at tt 27 °C from a zero initial condition, which the test applies as a patch to a copy of the schematic (`tests/faults/bias_no_startup.patch`).
 
+### OTA
+
+`ota` is the loop filter's transconductor: a tail-resistor-linearised pseudo-differential nfet pair with nfet and pfet cascodes, whose tail node is held by a replica loop, and a two-pair CMFB. Each input device is four 10 µm by 4 µm units in weak inversion (`pair_ota_in`), and both sides share the common source node `sp`, which reaches the tail node `t` through R_tail of 26.8 kΩ (`ota_rtail`). For exponential devices the third-order term of the differential current cancels when 2·R_tail·I0 = U_T/2 (I0 the current of one side). The source voltage acts on the current with 1/U_T, not with 1/(n·U_T) as the gate voltage does, so R_tail = U_T/(4·I0), the thesis's Equation 4.3 with n = 1, about 23 kΩ at 283 nA; the drawn value is the optimum of a sweep of R_tail for HD3 at tt and 27 °C. R_tail and I0 both follow R_bias, so the cancellation holds over corners and temperature.
+
+The pair's current does not follow the input common mode. A replica of the pair (five 4.36 µm by 4 µm units, `ota_nrep`) sits on its own tail resistor of 5·R_tail above `t`, with its gate on `cmi`, the input common mode taken through two 5 MΩ `res_xhigh_po` resistors from `inp` and `inn` (`ota_rx`). It is fed by four bias pfet units, two in series twice (`ota_pb`), which carry the current of one unit, and an nfet sink of three long units in series, driven from the replica's drain `dr`, holds `t` where the replica carries exactly that current. The pair then carries 40/21.8 of it, about 283 nA a side, and Gm follows 1/R_bias through `gm_trim`. About 0.5 pF of nfet gate capacitance on `dr` (`ota_ncap`) compensates this loop. The nfet cascode gate `vcn` sits one diode and 1.67 MΩ of `res_xhigh_po` above `t`, so the input devices keep about 0.1 V of drain-source voltage at every corner, temperature and input common mode. The pfet loads are a fixed part (0.5 µm by 16 µm units, mirrored 2 to 3 from a diode fed by one `vbn` unit, `ota_load`) and a controlled part (`ota_cmp`) driven from the CMFB's diode `ctl`. The CMFB compares each output with `cmi` in a pair of 0.42 µm by 4 µm nfets (`ota_cms`), so the output common mode follows the input common mode, and its reference-side currents set `ctl`. The pfet cascode gate `vcp` comes from a diode of one long unit over two in parallel (`ota_pdi`).
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground |
+| `inp`, `inn` | input | the `vx` nodes; each sees 5 MΩ to the input common mode through the replica's sense resistors, which the loop filter must count in R_P |
+| `outp`, `outn` | output | the `vy` nodes; `inp` drives `outn`, so the OTA inverts, and the loop filter's C3 runs from each input to the output of the same sign |
+| `vbn`, `vbp` | input | the gates of the `bias` block |
+
+The layout is 89.24 µm by 94.18 µm (8,404.6 µm², `make layouts`): the nfet cells in the left column, the folded `ota_rx` with `ota_rtail` and `ota_ncap` at the bottom of the right column, and the n-well cells together above them, inside one p-tap ring. To save area, the cells `ota_load`, `ota_cmp`, `ota_pb`, `ota_pdi` and `ota_ncap` have no dummy units, which weakens the edge matching of the loads and the feeds.
+
+The datasheet is `cace/draft/ota.yaml`, with four templates in `cace/draft/templates/`: `ota_dc.sch` (one DC walk from the operating point for Gm, HD3, the common-mode figures and the output resistance about rest), `ota_tail.sch` and `ota_cmfb.sch` (the two loops broken in `.ac`, from copies of the netlist that `benches/loopbreak.py` writes from `cace/draft/ota_tail.loopbreak` and `cace/draft/ota_cmfb.loopbreak`) and `ota_noise.sch`. Every bench includes the bias block at code 8 and the loop filter's load (R2 = 40.8 MΩ and C2 = 474 fF floating, C3,D = 574 fF from each output to its input), and the loop benches feed the inputs through R_IN and R_DAC in parallel with C1 across them. The noise bench refers the OTA's differential input noise to the modulator input with the sizing study's transfer 2·(1 + s·τ1)/(1 + s·τ2), τ1 = (C1 + C3)·R_P and τ2 = C3/Gm, and splits it into a white part (the density at 1 MHz over the band) and the rest. The figures below are from the CACE run `RUN_2026-12-22_04-50-37` made at the desk with `make cace` while the datasheet stood in `cace/` on the netlists of this release (CACE 2.13.0, ngspice 45), over tt, ss, ff, sf and fs at −40, 27 and 125 °C with the temperature correction applied, at code 8 and an input common mode of 0.9 V unless the row says otherwise. The output resistance over ±200 mV a side is not in the datasheet yet (`plan:cace:ota`, finding O2 of the design review).
+
+| Figure | tt 27 °C | Range | Limit |
+|---|---|---|---|
+| Gm of each side, code 8 | 6.800 µS | 6.054 to 7.216 µS | 6.467 to 6.866 µS at tt 27 °C |
+| Gm, codes 0 and 15 | 6.066, 7.563 µS | 5.346 to 6.458, 6.772 to 8.010 µS | rises with the code |
+| Gm·R_bias, code 8 | 1.355 | 1.319 to 1.375 (−2.7 % to +1.5 %) | ±5 % of tt 27 °C |
+| Gm change, input common mode 0.875 and 0.925 V | −0.18 %, +0.18 % | −0.32 % to +0.41 % | ±3 % |
+| Output common mode | 0.899 V | 0.876 to 0.925 V | 0.85 to 0.95 V |
+| Output resistance of each side, about rest | 1,982 MΩ | 1,059 to 2,072 MΩ | at least 408 MΩ |
+| HD3 at 10 mV peak | −98.3 dBc | −112.0 to −93.9 dBc | below −70 dBc at tt 27 °C |
+| HD3 with the tail resistors shorted | −64.7 dBc | −69.7 to −61.3 dBc | above HD3 with them |
+| Supply current of the OTA and its CMFB | 1.72 µA | 1.37 to 2.23 µA | at most 6 µA at tt 27 °C |
+| Replica loop, phase margin and unity gain | 88.4°, 391 kHz | 81.5° to 104.0°, 271 to 439 kHz | at least 60° |
+| CMFB loop, phase margin and unity gain | 68.9°, 175 kHz | 64.9° to 76.1°, 137 to 198 kHz | at least 60° |
+| Input noise at 1 kHz and 100 kHz | 158.7, 90.0 nV/√Hz | 138.4 to 185.4, 75.0 to 111.6 nV/√Hz | |
+| Input noise, 20 Hz to 20 kHz | 16.9 µV rms | 14.5 to 20.1 µV rms | |
+| Thermal part at the modulator input | 93.0 dB below full scale | 90.9 to 94.5 dB | at least 98 dB (missed) |
+| Flicker part at the modulator input | 95.1 dB below full scale | 94.0 to 96.2 dB | at least 92 dB |
+
+The DC rows lack ff, sf and fs at −40 °C, where the walk lost its operating point in this run. The run was made with the revision of `ota_dc.sch` that stepped the trim codes inside the walk. The present revision takes codes 15 and 0 from sweeps of their own, starts every operating point at gmin stepping and has not been run at every condition, so `make check` does not run the datasheet yet (`plan:cace:ota`). With 40 mismatch samples at tt and 27 °C, the `ota` bench of `signoff` reads an input offset sigma of 1.24 mV and a Gm sigma of 0.24 µS on the schematic (`signoff sim signoff/bamres.toml ota --schematic` at the desk).
+
+The thermal part of the noise misses the plan's budget of 98 dB: with 6.67 µS a side, the input pair's shot noise alone leaves about 96 dB, so the budget needs about twice the Gm from the sizing study. The total OTA noise still leaves the study's DR estimate above the specification. The hand check of `benches/tests/test_ota_curve.py` takes Gm = I0/(n·U_T) with I0 = 40/21.8 of one bias pfet unit (118 nA) and n = 1.5, 5.58 µS against the simulated value, and `benches/tests/test_ota_datasheet.py` compares the walk's Gm and HD3 at tt and 27 °C with a plain DC sweep (`benches/ota_curve.py`) and the bench's noise transfer with the sizing study's MNA solution.
+
+    python -m benches.ota_curve --corner ss_hot --out build/ota_curve_ss_hot.txt
+
+writes the large-signal curve of the extracted OTA with its bias (from the last `signoff` run, `build/signoff/bamres/netlists/`) at a corner of the specification, the output short-circuit current against a differential input from −50 to +50 mV in 0.5 mV steps, for the behavioural loop. It fails with one line where the simulation fails or the curve is not monotonic.
+
 ## Sizing study
 
 `make sizing` runs the study of the loop filter in `sizing/` with the venv's Python. It writes `doc/sizing.md` and the parameter files of `mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `res_r2`, each of which says that it is generated. Change the study, not those files, and commit what it writes. `make test` fails where the committed files differ from what the study writes.
@@ -291,7 +345,7 @@ The figures are those of an ideal model with the ngspice noise of single devices
 
 `make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, one reads the built GDS files with KLayout from the venv, and some run ngspice on the kit's combined library, one thread each, in folders under `build/test-ngspice`. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
 
-`make test` then runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files, the bias against its hand calculation, and that the bias stays dead without its start-up devices.
+`make test` then runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files (with listed misses and relative limits), the bias against its hand calculation, that the bias stays dead without its start-up devices, the loop break of `benches/loopbreak.py`, the OTA curve command against wrong inputs and its Gm against a hand calculation, and the OTA datasheet's noise transfer against the sizing study and its Gm and HD3 against a plain DC sweep.
 
 A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`. It passes while its case fails and prints the miss, and it fails once its case passes, so that you drop the row.
 
@@ -299,7 +353,9 @@ A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`.
 
 `signoff/bamres.toml` lists the cells and the planted faults, and it includes `signoff/bamres.limits.toml`, the specification table with its corners. That file is a locked copy, and you refresh it at a desk with `make lock`. CI never reaches outside the repository, and `signoff run` compares the copy with the lock where the lock is present.
 
-`signoff/pending` is the one list of what is open: specification rows not met yet, parts not built yet (`plan:` rows), and known misses of the project's own tests (`miss:` rows). A row is removed as soon as nothing fails under it.
+`signoff/pending` is the one list of what is open: specification rows not met yet, parts not built yet (`plan:` rows), and known misses of the project's own tests (`miss:` rows). A datasheet result that misses its limit after three recorded attempts stands there as `miss:cace:BLOCK:RESULT`, and `make cace` prints it and goes on. A row is removed as soon as nothing fails under it.
+
+The bench `ota` (`benches/decks/ota_offset.sp`) runs the OTA with its bias at code 8 and prints its input offset `offset_mv`, its Gm `gm_us` and its supply current `idd_ua`. At 40 mismatch samples with fixed seeds it measures the stretch row `ota_offset_sigma`.
 
 | Planted fault | Patch | Must fail |
 |---|---|---|
@@ -309,4 +365,4 @@ A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`.
 | `ring_gap_diffusion` | `tests/faults/ring_gap_diffusion.patch`, every tap ring's diffusion cut under a continuous li strap | `make check-rings` |
 | `ring_gap_nwell` | `tests/faults/ring_gap_nwell.patch`, the n-well of every deep n-well ring cut | `make check-rings` |
 
-The design review of the plan and of the sizing change, with the test or run that covers each finding, is in `doc/design_review.rst`.
+The design review of the plan, of the sizing change and of the OTA change, with the test or run that covers each finding, is in `doc/design_review.rst`.
