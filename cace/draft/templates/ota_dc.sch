@@ -56,10 +56,6 @@ Bshortr xota.sr xota.t I = v(xota.sr, xota.t) * 0.1 * pwl(v(step), -1, 0, 19, 0,
 .control
 set num_threads=1
 
-* start the operating point at gmin stepping, which lands on the circuit's own point
-* at the cold corners where the first plain iteration does not
-option noopiter
-
 * the whole walk from the operating point at code 8, tried again with another shunt
 * conductance where the solver lands on a point off the circuit's own
 save all @m.xbias.x1.xn21.msky130_fd_pr__nfet_01v8[id] @m.xbias.x1.xn22.msky130_fd_pr__nfet_01v8[id] @m.xbias.x1.xn24.msky130_fd_pr__nfet_01v8[id] @m.xbias.x1.xn25.msky130_fd_pr__nfet_01v8[id]

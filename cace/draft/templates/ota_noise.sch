@@ -36,10 +36,6 @@ Evn inn cm vd 0 -0.5
 
 .control
 set num_threads=1
-
-* start the operating point at gmin stepping, which lands on the circuit's own point
-* at the cold corners where the first plain iteration does not
-option noopiter
 * operating point, tried again with another shunt conductance where the solver lands
 * on a point off the circuit's own
 set sane = 0

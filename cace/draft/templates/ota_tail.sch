@@ -46,10 +46,6 @@ xload 0 0 0 tcopy xota.dr m1load m2load 0 0 ota_nrep
 
 .control
 set num_threads=1
-
-* start the operating point at gmin stepping, which lands on the circuit's own point
-* at the cold corners where the first plain iteration does not
-option noopiter
 * operating point, tried again with another shunt conductance where the solver lands
 * on a point off the circuit's own
 set sane = 0

@@ -320,7 +320,7 @@ The datasheet is `cace/draft/ota.yaml`, with four templates in `cace/draft/templ
 | Thermal part at the modulator input | 93.0 dB below full scale | 90.9 to 94.5 dB | at least 98 dB (missed) |
 | Flicker part at the modulator input | 95.1 dB below full scale | 94.0 to 96.2 dB | at least 92 dB |
 
-The DC rows lack ff, sf and fs at −40 °C, where the walk lost its operating point in this run. The run was made with the revision of `ota_dc.sch` that stepped the trim codes inside the walk. The present revision takes codes 15 and 0 from sweeps of their own, starts every operating point at gmin stepping and has not been run at every condition, so `make check` does not run the datasheet yet (`plan:cace:ota`). With 40 mismatch samples at tt and 27 °C, the `ota` bench of `signoff` reads an input offset sigma of 1.24 mV and a Gm sigma of 0.24 µS on the schematic (`signoff sim signoff/bamres.toml ota --schematic` at the desk).
+The DC rows lack ff, sf and fs at −40 °C, where the walk lost its operating point in this run. The run was made with the revision of `ota_dc.sch` that stepped the trim codes inside the walk. The present revision takes codes 15 and 0 from sweeps of their own and has not been run at every condition, so `make check` does not run the datasheet yet (`plan:cace:ota`). With 40 mismatch samples at tt and 27 °C, the `ota` bench of `signoff` reads an input offset sigma of 1.24 mV and a Gm sigma of 0.24 µS on the schematic (`signoff sim signoff/bamres.toml ota --schematic` at the desk).
 
 The thermal part of the noise misses the plan's budget of 98 dB: with 6.67 µS a side, the input pair's shot noise alone leaves about 96 dB, so the budget needs about twice the Gm from the sizing study. The total OTA noise still leaves the study's DR estimate above the specification. The hand check of `benches/tests/test_ota_curve.py` takes Gm = I0/(n·U_T) with I0 = 40/21.8 of one bias pfet unit (118 nA) and n = 1.5, 5.58 µS against the simulated value, and `benches/tests/test_ota_datasheet.py` compares the walk's Gm and HD3 at tt and 27 °C with a plain DC sweep (`benches/ota_curve.py`) and the bench's noise transfer with the sizing study's MNA solution.
 
