@@ -44,9 +44,27 @@ def corner_settings(name, limits=LIMITS):
     raise CurveError(f"unknown corner '{name}', expected one of {names}")
 
 
+def sweep(name, sign):
+    """Control lines of one sweep from zero, retried with another shunt conductance."""
+    return f"""set done = 0
+foreach shunt 1e13 1e12 1e11
+  if $done eq 0
+    option rshunt=$shunt
+    dc vd 0 {sign * SPAN} {sign * STEP}
+    let sane = (minimum(v(xota.t)) gt 0.1) * (maximum(v(xota.t)) lt 1.0) * (minimum(v(outp)) gt 0.3) * (maximum(v(outp)) lt 1.5)
+    set done = $&sane
+  end
+end
+if $done eq 1
+  wrdata {name}.txt i(vsc)
+end
+"""
+
+
 def deck(library, process, temperature, ota, bias):
     nodesets = " ".join(f"v({net})={value + slope * (temperature - 27):.4f}"
                         for net, (value, slope) in NODESETS.items())
+    sweeps = "".join(sweep(name, sign) for name, sign in (("up", 1), ("down", -1)))
     return f"""* OTA large-signal curve
 .lib {library} {process}
 .include {bias}
@@ -69,31 +87,7 @@ set wr_singlescale
 
 * sweep out from zero in both directions, each tried again with another shunt
 * conductance where the solver lands off the rails
-set done = 0
-foreach shunt 1e13 1e12 1e11
-  if $done eq 0
-    option rshunt=$shunt
-    dc vd 0 {SPAN} {STEP}
-    let sane = (minimum(v(xota.t)) gt 0.1) * (maximum(v(xota.t)) lt 1.0) * (minimum(v(outp)) gt 0.3) * (maximum(v(outp)) lt 1.5)
-    set done = $&sane
-  end
-end
-if $done eq 1
-  wrdata up.txt i(vsc)
-end
-set done = 0
-foreach shunt 1e13 1e12 1e11
-  if $done eq 0
-    option rshunt=$shunt
-    dc vd 0 {-SPAN} {-STEP}
-    let sane = (minimum(v(xota.t)) gt 0.1) * (maximum(v(xota.t)) lt 1.0) * (minimum(v(outp)) gt 0.3) * (maximum(v(outp)) lt 1.5)
-    set done = $&sane
-  end
-end
-if $done eq 1
-  wrdata down.txt i(vsc)
-end
-.endc
+{sweeps}.endc
 .end
 """
 
