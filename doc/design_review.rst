@@ -26,7 +26,7 @@ These are the findings of "Design review of the BAMRES plan", in the project's w
      - With the input pair biased by the ``vx`` common mode, I_D(V_GS) sets the current and R_bias has no effect, so ``gm_trim`` moves nothing. Gm is +27 % at ff and sf −40 °C and −22 % at ss 125 °C, and Q reaches −3.7 at ff −40 °C.
      - blocker
      - The constant-gm reference sets the pair's current, through a replica loop or a tail source below the tail resistor, so that Gm ∝ 1/R_bias.
-     - Not built yet. The ``ota`` CACE datasheet (``plan:cace:ota``) steps ``gm_trim`` through 0, 8 and 15 at tt, ss_hot and ff_cold. The row ``lf_q`` covers the loop.
+     - Results ``gm_code0``, ``gm_code8``, ``gm_code15``, ``gm_monotonic`` and ``gmr`` of the ``ota`` datasheet (``cace/ota.yaml``), at every corner and temperature in the run named in the README: Gm rises with the code everywhere and Gm·R_bias stays within −2.7 % and +1.5 % of tt 27 °C. The row ``lf_q`` covers the loop, which is not built yet.
    * - R3
      - A full transistor-level record takes 22 to 53 minutes at one corner, and its 8,192 samples leave only 8 bins in the band, with SNDR scattering by 1.7 to 2.3 dB over seeds.
      - blocker
@@ -177,7 +177,7 @@ The sizing study (``doc/sizing.md``, written by ``make sizing``) changes the arc
      - The change puts R2 at 20 MΩ from each OTA output to the common mode, but the OTA's own output resistance lies across it. An input pair of ``nfet_01v8`` 40/4 µm at 0.48 µA without a cascode reads about 34 MΩ on each side in the review's run, which takes the effective R2 well below its drawn value and f0 up by about 24 %, past the top of the R2 trim span, so no code would bring f0 back.
      - blocker
      - The study now requires an output resistance of at least 1 GΩ on each side, which needs a cascoded input pair, and puts 2 × 1 GΩ across R2 in its model: R2 is drawn at 40.8 MΩ for the model's 40 MΩ. The requirement is written into the study's table "For the blocks" for the OTA.
-     - Test ``test_drawn_r2_with_the_ota_outputs_across_it_gives_the_model_r2`` of the sizing suite (hand calculation of the drawn value, and R2 at 2 R_OUT refused). The OTA's own bench of output resistance is not built yet (``plan:cace:ota``); until it is, the figure of 1 GΩ is a requirement, not a measurement.
+     - Test ``test_drawn_r2_with_the_ota_outputs_across_it_gives_the_model_r2`` of the sizing suite (hand calculation of the drawn value, and R2 at 2 R_OUT refused). Results ``rout_rest`` and ``rout`` of the ``ota`` datasheet measure the OTA: 1,059 to 2,210 MΩ a side about rest and at least 647 MΩ over ±200 mV a side in the run named in the README, so the study's 1 GΩ holds at rest at every condition and falls to 647 MΩ with 200 mV of swing a side.
    * - F2
      - With the C trim banks gone from the loop filter, the planted fault of the requirements' fault table that opens the most significant bit of the C trim bank has no bank in the modulator to act on.
      - major
@@ -187,7 +187,7 @@ The sizing study (``doc/sizing.md``, written by ``make sizing``) changes the arc
      - The change counted one input device's noise and took the loads as 50 % more. The review's ``.noise`` run of ``nfet_01v8`` 40/4 µm gave 1.63e-10 V² in the band for one device, against about 7.9e-11 V² in the study for the same gate area, so the OTA's share could be about twice the study's.
      - minor
      - The study now takes both input devices with their sources 0.35 V above the substrate, the thermal noise of the tail resistor, and both ``pfet_01v8`` loads of 4 by 16 µm from their own ``.noise`` runs referred to the input through their gm over the per-side Gm, each at the current of −40, 27 and 125 °C. The OTA's share rose to 1.23e-9 V² at 27 °C and the worst DR estimate fell from 89.3 dB to 87.6 dB at 125 °C. The review's per-device figure and the study's still differ, and neither comes from the OTA as it will be drawn; the OTA's noise bench settles it.
-     - Tests ``test_ota_noise_counts_both_devices_and_refers_the_loads`` (the sum against its parts) and ``test_input_device_thermal_floor_against_weak_inversion`` (the device's density far above the flicker corner against 4kT·(n/2)/gm, within a power ratio of 1 to 2.5; 1.79 in the last run). The OTA's noise bench is not built yet (``plan:cace:ota``).
+     - Tests ``test_ota_noise_counts_both_devices_and_refers_the_loads`` (the sum against its parts) and ``test_input_device_thermal_floor_against_weak_inversion`` (the device's density far above the flicker corner against 4kT·(n/2)/gm, within a power ratio of 1 to 2.5; 1.79 in the last run). Parameter ``noise`` of the ``ota`` datasheet measures the OTA's own noise.
    * - F4
      - The swings were taken from the ideal loop with no excess loop delay, but the retimed DAC acts a fixed delay after the comparator's edge. In the review's model vx grows with the delay, and the budget of 20 mV for vx at −6 dBFS rests on that swing.
      - minor
@@ -237,7 +237,7 @@ These are the findings B1 to B5 of "Design review of the BAMRES plan", section "
 Review of the OTA change
 ------------------------
 
-The OTA as built changes the plan in four ways. The pair's tail node is held by a replica loop, whose replica sees the input common mode through two resistors of 5 MΩ from the OTA's inputs, so the inputs load ``vx``. The NMOS cascode gate follows the tail node instead of a fixed voltage. The CMFB is a two-pair sense with a diode-connected control and a controlled part of each load beside a fixed part, instead of an active mirror with Rcomp and Ccomp, because the OTA's output resistance of about 1 GΩ already gives the common-mode loop more than 60 dB of gain and an active mirror would have needed several pF of Ccomp for 60° of phase margin with loads 16 µm long. No MIM capacitor is used in the OTA. A description of the change and the netlist of its first version went to one reviewer who had no part in it, with only the requirements. The review worked its cases in ngspice 45 on the kit's combined library, at every corner and temperature, and found the eight faults below. It found the start-up, the tracking of the cascode gate and the small-signal CMFB loop of that version sound. The design was changed for O1, O2 (in part), O4 and O8 afterwards, and the figures of the last column are from the ``ota`` datasheet (``cace/draft/ota.yaml``) on the netlist as built, in the run named in the README, which ``make check`` does not yet run.
+The OTA as built changes the plan in four ways. The pair's tail node is held by a replica loop, whose replica sees the input common mode through two resistors of 5 MΩ from the OTA's inputs, so the inputs load ``vx``. The NMOS cascode gate follows the tail node instead of a fixed voltage. The CMFB is a two-pair sense with a diode-connected control and a controlled part of each load beside a fixed part, instead of an active mirror with Rcomp and Ccomp, because the OTA's output resistance of about 1 GΩ already gives the common-mode loop more than 60 dB of gain and an active mirror would have needed several pF of Ccomp for 60° of phase margin with loads 16 µm long. No MIM capacitor is used in the OTA. A description of the change and the netlist of its first version went to one reviewer who had no part in it, with only the requirements. The review worked its cases in ngspice 45 on the kit's combined library, at every corner and temperature, and found the eight faults below. It found the start-up, the tracking of the cascode gate and the small-signal CMFB loop of that version sound. The design was changed for O1, O2 (in part), O4 and O8 afterwards, and the figures of the last column are from the ``ota`` datasheet (``cace/ota.yaml``, run by ``make check``) on the netlist as built, in the run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +257,7 @@ The OTA as built changes the plan in four ways. The pair's tail node is held by 
      - The sense pairs of the first CMFB left their linear range within ±200 mV a side, so the output common mode moved by 110 to 200 mV with the swing, and at −40 °C with the input common mode at 0.925 V the output resistance fell to 239 MΩ a side against 408 MΩ.
      - major
      - The sense pairs are 0.42 µm by 4 µm nfets, the reference of the CMFB is the input common mode, and the pfet cascode bias is a long diode over two in parallel, which keeps both the cascodes and the loads saturated from −40 to 125 °C.
-     - Partly. Result ``rout`` of the parameter ``dc`` of the datasheet gives the output resistance about rest only. Sweeps of the differential output to ±0.41 V without R2, tried at the desk, read 724 to 830 MΩ a side at tt, ss and fs −40 °C where they converge, but at −40 °C the output common mode still moves by more than 100 mV at ±200 mV a side and ngspice lost the operating point of some of them for some orderings of the netlist, so the limit over the swing has no bench yet (``plan:cace:ota``).
+     - Partly. Results ``rout`` and ``vocm_swing`` of the parameter ``dc`` hold the outputs 190 to 410 mV apart each way in a transient: the output resistance stays at 647 MΩ a side or more, but the output common mode lies 0.741 to 0.998 V against 0.85 to 0.95 V, listed as ``miss:cace:ota:vocm_swing`` with three attempts. The attempt that held it (0.869 to 0.928 V), one sense pair on the midpoint of R2, needs a midpoint in R2, which the loop filter (``plan:block:loopfilter``) may give.
    * - O3
      - The replica's gate follows ``vx`` through its resistors and its gate capacitance, about 1.2 µs late, so a step of the input common mode reaches the output common mode amplified: a gain of 0.9 at 20 kHz and 3.4 at 100 kHz at tt 27 °C, and a fall of 245 mV for a ramp of 50 mV in 10 µs at ss −40 °C.
      - major
@@ -281,10 +281,10 @@ The OTA as built changes the plan in four ways. The pair's tail node is held by 
    * - O7
      - The OTA's noise at the modulator input was 27.7 to 38.2 µV over the band in the reviewer's runs, 87 % from the input pair, and the reviewer had no full-scale value to judge it by.
      - minor
-     - None needed for DR: against the full scale of 1.8 V peak, 43 µV of total noise leaves 89.4 dB. The plan's budget for the OTA's thermal part alone (98 dB below full scale) is not met, see ``plan:cace:ota``.
+     - None needed for DR: against the full scale of 1.8 V peak, 43 µV of total noise leaves 89.4 dB. The plan's budget for the OTA's thermal part alone (98 dB below full scale) is not met, listed as ``miss:cace:ota:noise_thermal`` with three attempts.
      - Parameter ``noise`` of the datasheet.
    * - O8
      - The DC operating point sometimes converged to a point with nodes far outside the rails (the tail node at −0.76 V, an inner node at 4.8e8 V), in 2 of 30 mismatch runs and at single corners.
      - minor
      - Every bench sets its node guesses from operating points read at tt and moves them with temperature, checks its operating point against the rails, tries again with another shunt conductance, and writes no result when no point is sane, so that CACE fails. The datasheet's small-signal DC figures come from one continuous sweep from the operating point.
-     - Not fully. The four templates of ``cace/draft/ota.yaml`` do all of this, but in the run named in the README the DC walk still lost its operating point at ff, sf and fs −40 °C under the ngspice settings that CACE writes (``ngbehavior=hsa``), so the datasheet is not yet run by ``make check`` (``plan:cace:ota``).
+     - The four templates of ``cace/ota.yaml`` do all of this, and ``make check`` runs them. Under the compatibility mode that CACE writes (``ngbehavior=hsa``) DC sweeps and fresh operating points at −40 °C still land on a second solution with the tail node at −0.72 V, ``dr`` at the rail and mA flowing round the ``res_xhigh_po`` strips of ``ota_rx``, which the kit model's voltage coefficient admits with hundreds of volts inside a strip; so ``ota_dc.sch`` takes Gm at the input common-mode ends and at codes 15 and 0, and the output resistance over the swing, from one transient from the operating point at rest, which follows the circuit's own point at every condition. ``test_output_resistance_over_the_swing_against_a_dc_sweep`` compares that transient with a plain DC sweep at tt 27 °C.

@@ -13,8 +13,8 @@ from benches import ngspice, ota_curve
 from sizing import design, mna
 
 ROOT = Path(__file__).resolve().parents[2]
-SHEET = ROOT / "cace" / "draft" / "ota.yaml"
-TEMPLATES = ROOT / "cace" / "draft" / "templates"
+SHEET = ROOT / "cace" / "ota.yaml"
+TEMPLATES = ROOT / "cace" / "templates"
 SCHEMATICS = ROOT / "build" / "xschem"
 
 # The chosen filter of doc/sizing.md
@@ -78,23 +78,32 @@ def render(template, root, values):
         + "\n.end\n"
 
 
-def test_hd3_and_gm_against_the_curve(tmp_path):
+@pytest.fixture(scope="module")
+def walk(tmp_path_factory):
+    """The datasheet's DC bench at tt and 27 C on the schematic netlists: the folder and its figures."""
+    folder = tmp_path_factory.mktemp("ota_dc")
+    root = folder / "root"
+    for name in ("ota", "bias"):
+        dut = root / "build" / "cace" / name / "dut"
+        dut.mkdir(parents=True)
+        shutil.copy(SCHEMATICS / f"{name}.spice", dut / f"{name}_27.spice")
+    values = {name: spec["typical"] for name, spec in sheet()["default_conditions"].items()}
+    values.update(PDK_ROOT=ngspice_pdk_root(), PDK="sky130A", root=root, simpath=folder / "run",
+                  filename="ota_dc", N=0)
+    ngspice.run(folder / "run", render("ota_dc.sch", root, values))
+    fields = [float(field) for field in (folder / "run" / "ota_dc_0.data").read_text().split()]
+    assert len(fields) == len(sheet()["parameters"]["dc"]["tool"]["ngspice"]["variables"])
+    return folder, values, fields
+
+
+def test_hd3_and_gm_against_the_curve(tmp_path, walk):
     """The datasheet's walk at tt and 27 C against the DC curve of benches.ota_curve.
 
     The walk takes Gm from +-1 mV and HD3 from 64 points of one sine period; the curve is a
     plain sweep of +-50 mV in 0.5 mV steps, fitted by a polynomial of degree 7 over
     +-20 mV and sampled on the same sine here.
     """
-    root = tmp_path / "root"
-    for name in ("ota", "bias"):
-        folder = root / "build" / "cace" / name / "dut"
-        folder.mkdir(parents=True)
-        shutil.copy(SCHEMATICS / f"{name}.spice", folder / f"{name}_27.spice")
-    values = {name: spec["typical"] for name, spec in sheet()["default_conditions"].items()}
-    values.update(PDK_ROOT=ngspice_pdk_root(), PDK="sky130A", root=root, simpath=tmp_path / "run",
-                  filename="ota_dc", N=0)
-    ngspice.run(tmp_path / "run", render("ota_dc.sch", root, values))
-    fields = [float(field) for field in (tmp_path / "run" / "ota_dc_0.data").read_text().split()]
+    _, values, fields = walk
     gm8, hd3 = fields[1], fields[10]
 
     curve = ota_curve.run("tt", tmp_path / "curve.txt", netlists=SCHEMATICS,
@@ -113,6 +122,47 @@ def test_hd3_and_gm_against_the_curve(tmp_path):
           f"HD3 {hd3:.1f} dBc from the walk, {curve_hd3:.1f} dBc from the curve")
     assert gm8 == pytest.approx(2 * slope * 1e6, rel=0.01)
     assert hd3 == pytest.approx(curve_hd3, abs=6.0)
+
+
+def test_output_resistance_over_the_swing_against_a_dc_sweep(walk):
+    """The transient of the DC bench against a plain DC sweep of the outputs apart, tt and 27 C.
+
+    The bench holds the outputs 190, 210, 390 and 410 mV apart each way in a transient and
+    keeps the least output resistance and the output common mode farthest from the input's;
+    the second simulation sweeps the source between the outputs from 0 to +-410 mV in 10 mV
+    steps from the operating point at rest (points 39 to 41 of 42), without the compatibility mode
+    that CACE sets.
+    """
+    folder, values, fields = walk
+    names = sheet()["parameters"]["dc"]["tool"]["ngspice"]["variables"]
+    rout, rest, middle = (fields[names.index(name)] for name in ("rout", "rout_rest", "vocm_swing"))
+    deck = (folder / "run" / "deck.sp").read_text()
+    head = deck[:deck.index(".control")]
+    control = """.control
+set num_threads=1
+option rshunt=1e13
+alter vstep dc=9.5
+foreach step 0.01 -0.01
+  let end = 41 * $step
+  dc vapart 0 $&end $step
+  let rout = 0.5 * 20m / abs(i(vapart)[41] - i(vapart)[39]) / 1e6
+  let middle = (v(outp)[40] + v(outn)[40]) / 2
+  echo sweep $&end rout $&rout middle $&middle
+end
+.endc
+.end
+"""
+    output = ngspice.run(folder / "sweep", head + control)
+    found = re.findall(r"^sweep (\S+) rout (\S+) middle (\S+)", output, re.M)
+    assert len(found) == 2, output[-2000:]
+    swept = [(float(r), float(m)) for _, r, m in found]
+    least = min(r for r, _ in swept)
+    farthest = max((m for _, m in swept), key=lambda m: abs(m - values["vcm"]))
+    print(f"output resistance {rout:.1f} MOhm from the bench, {least:.1f} MOhm from the sweep, "
+          f"{rest:.1f} MOhm at rest; output common mode {middle:.4f} V and {farthest:.4f} V")
+    assert rout < rest
+    assert rout == pytest.approx(least, rel=0.1)
+    assert middle == pytest.approx(farthest, abs=5e-3)
 
 
 def ngspice_pdk_root():

@@ -8,7 +8,7 @@ PDK: sky130A
 cace_format: 5.2
 
 paths:
-  root: ../..
+  root: ..
   schematic: xschem
   netlist: build/cace/ota/netlist
   runs: build/cace/ota/runs
@@ -116,19 +116,24 @@ parameters:
   dc:
     display: DC figures
     description: >-
-      One DC walk from the operating point at code 8. Gm of each side from the
-      output short-circuit current at +1 and -1 mV of differential input at
-      gm_trim codes 0, 8 and 15, and whether it rises with the code (1) or not
-      (0). The change of Gm at code 8 when the input common mode moves from
-      0.9 V to 0.875 V and to 0.925 V. Gm at code 8 times R_bias of the bias
-      block, read from its n2 current and node nr, with limits 5 % about the
-      value at tt and 27 °C, rounded inwards. The output common mode at rest
-      and the supply current of the OTA and its CMFB, bias block excluded.
-      HD3 of the short-circuit current for a differential sine of 10 mV peak,
-      with the tail resistors, with those of the pair and the replica
-      shorted, and the difference. Half the differential output resistance
-      without R2, from 20 mV between the outputs about rest, against 20 times
-      the 20.4 MΩ that R2 presents to each side.
+      One DC walk from the operating point at code 8, then one transient from
+      the operating point at rest with a hold of 100 µs before each reading.
+      Gm of each side from the output short-circuit current at +1 and -1 mV of
+      differential input at gm_trim codes 0, 8 and 15, and whether it rises
+      with the code (1) or not (0). The change of Gm at code 8 when the input
+      common mode moves from 0.9 V to 0.875 V and to 0.925 V. Gm at code 8
+      times R_bias of the bias block, read from its n2 current and node nr,
+      with limits 5 % about the value at tt and 27 °C, rounded inwards. The
+      output common mode at rest and the supply current of the OTA and its
+      CMFB, bias block excluded. HD3 of the short-circuit current for a
+      differential sine of 10 mV peak, with the tail resistors, with those of
+      the pair and the replica shorted, and the difference. Half the
+      differential output resistance without R2, from 20 mV between the
+      outputs about rest and about 200 mV and 400 mV between them each way
+      (100 mV and 200 mV of swing a side), the least of these against 20 times
+      the 20.4 MΩ that R2 presents to each side, and the one about rest
+      alone. The output common mode at those four points that lies farthest
+      from the input common mode, against 0.9 V ± 50 mV.
     spec:
       gm_code0:
         display: Gm, code 0 (µS)
@@ -203,7 +208,7 @@ parameters:
         maximum:
           value: any
       rout:
-        display: Output resistance (MΩ)
+        display: Output resistance over ±200 mV a side (MΩ)
         minimum:
           value: 408
         typical:
@@ -234,12 +239,28 @@ parameters:
           value: any
         maximum:
           value: any
+      rout_rest:
+        display: Output resistance at rest (MΩ)
+        minimum:
+          value: 408
+        typical:
+          value: any
+        maximum:
+          value: any
+      vocm_swing:
+        display: Output common mode over ±200 mV a side (V)
+        minimum:
+          value: 0.85
+        typical:
+          value: any
+        maximum:
+          value: 0.95
     tool:
       ngspice:
         template: ota_dc.sch
         format: ascii
         suffix: .data
-        variables: [gm_code0, gm_code8, gm_code15, gm_cm_low, gm_cm_high, gmr, gm_monotonic, vocm, idd, rout, hd3, hd3_short, hd3_gain]
+        variables: [gm_code0, gm_code8, gm_code15, gm_cm_low, gm_cm_high, gmr, gm_monotonic, vocm, idd, rout, hd3, hd3_short, hd3_gain, rout_rest, vocm_swing]
     conditions:
       corner:
         enumerate: [tt, ss, ff, sf, fs]
@@ -273,7 +294,7 @@ parameters:
         template: ota_dc.sch
         format: ascii
         suffix: .data
-        variables: [null, gm_nominal, null, null, null, null, null, null, idd_typical, null, null, null, null]
+        variables: [null, gm_nominal, null, null, null, null, null, null, idd_typical, null, null, null, null, null, null]
     conditions:
       corner:
         enumerate: [tt]

@@ -300,19 +300,21 @@ The pair's current does not follow the input common mode. A replica of the pair 
 
 The layout is 89.24 µm by 94.18 µm (8,404.6 µm², `make layouts`): the nfet cells in the left column, the folded `ota_rx` with `ota_rtail` and `ota_ncap` at the bottom of the right column, and the n-well cells together above them, inside one p-tap ring. To save area, the cells `ota_load`, `ota_cmp`, `ota_pb`, `ota_pdi` and `ota_ncap` have no dummy units, which weakens the edge matching of the loads and the feeds.
 
-The datasheet is `cace/draft/ota.yaml`, with four templates in `cace/draft/templates/`: `ota_dc.sch` (one DC walk from the operating point for Gm, HD3, the common-mode figures and the output resistance about rest), `ota_tail.sch` and `ota_cmfb.sch` (the two loops broken in `.ac`, from copies of the netlist that `benches/loopbreak.py` writes from `cace/draft/ota_tail.loopbreak` and `cace/draft/ota_cmfb.loopbreak`) and `ota_noise.sch`. Every bench includes the bias block at code 8 and the loop filter's load (R2 = 40.8 MΩ and C2 = 474 fF floating, C3,D = 574 fF from each output to its input), and the loop benches feed the inputs through R_IN and R_DAC in parallel with C1 across them. The noise bench refers the OTA's differential input noise to the modulator input with the sizing study's transfer 2·(1 + s·τ1)/(1 + s·τ2), τ1 = (C1 + C3)·R_P and τ2 = C3/Gm, and splits it into a white part (the density at 1 MHz over the band) and the rest. The figures below are from the CACE run `RUN_2026-12-22_04-50-37` made at the desk with `make cace` while the datasheet stood in `cace/` on the netlists of this release (CACE 2.13.0, ngspice 45), over tt, ss, ff, sf and fs at −40, 27 and 125 °C with the temperature correction applied, at code 8 and an input common mode of 0.9 V unless the row says otherwise. The output resistance over ±200 mV a side is not in the datasheet yet (`plan:cace:ota`, finding O2 of the design review).
+The datasheet is `cace/ota.yaml`, run by `make check`, with four templates in `cace/templates/`: `ota_dc.sch`, `ota_tail.sch` and `ota_cmfb.sch` (the two loops broken in `.ac`, from copies of the netlist that `benches/loopbreak.py` writes from `cace/ota_tail.loopbreak` and `cace/ota_cmfb.loopbreak`) and `ota_noise.sch`. `ota_dc.sch` walks one DC sweep from the operating point at code 8 for Gm, HD3 and the output resistance about rest, and then runs one transient from the operating point at rest, with a hold of 100 µs before each reading, for Gm at both ends of the input common-mode range, the output resistance and output common mode with the outputs 200 mV and 400 mV apart each way, and Gm at codes 15 and 0. The transient is there because under the compatibility mode that CACE writes into its run folders (`ngbehavior=hsa`) ngspice's DC sweeps and fresh operating points at cold corners land on a second solution of the circuit's equations, with the tail node at −0.72 V, `dr` at the rail and mA flowing round the `res_xhigh_po` strips of `ota_rx`, while a transient follows the circuit's own point. Every bench includes the bias block at code 8 and the loop filter's load (R2 = 40.8 MΩ and C2 = 474 fF floating, C3,D = 574 fF from each output to its input), and the loop benches feed the inputs through R_IN and R_DAC in parallel with C1 across them. The noise bench refers the OTA's differential input noise to the modulator input with the sizing study's transfer 2·(1 + s·τ1)/(1 + s·τ2), τ1 = (C1 + C3)·R_P and τ2 = C3/Gm, and splits it into a white part (the density at 1 MHz over the band) and the rest. The figures below are from the CACE run `RUN_2026-12-22_06-39-50` of `make cace` at the desk (CACE 2.13.0, ngspice 45, six jobs), over tt, ss, ff, sf and fs at −40, 27 and 125 °C with the temperature correction applied, at code 8 and an input common mode of 0.9 V unless the row says otherwise. Two results miss their limits and are listed in `signoff/pending`: the thermal noise (`miss:cace:ota:noise_thermal`) and the output common mode over the swing (`miss:cace:ota:vocm_swing`).
 
 | Figure | tt 27 °C | Range | Limit |
 |---|---|---|---|
 | Gm of each side, code 8 | 6.800 µS | 6.054 to 7.216 µS | 6.467 to 6.866 µS at tt 27 °C |
-| Gm, codes 0 and 15 | 6.066, 7.563 µS | 5.346 to 6.458, 6.772 to 8.010 µS | rises with the code |
-| Gm·R_bias, code 8 | 1.355 | 1.319 to 1.375 (−2.7 % to +1.5 %) | ±5 % of tt 27 °C |
-| Gm change, input common mode 0.875 and 0.925 V | −0.18 %, +0.18 % | −0.32 % to +0.41 % | ±3 % |
-| Output common mode | 0.899 V | 0.876 to 0.925 V | 0.85 to 0.95 V |
-| Output resistance of each side, about rest | 1,982 MΩ | 1,059 to 2,072 MΩ | at least 408 MΩ |
-| HD3 at 10 mV peak | −98.3 dBc | −112.0 to −93.9 dBc | below −70 dBc at tt 27 °C |
-| HD3 with the tail resistors shorted | −64.7 dBc | −69.7 to −61.3 dBc | above HD3 with them |
-| Supply current of the OTA and its CMFB | 1.72 µA | 1.37 to 2.23 µA | at most 6 µA at tt 27 °C |
+| Gm, codes 0 and 15 | 6.066, 7.562 µS | 5.345 to 6.457, 6.771 to 8.009 µS | rises with the code |
+| Gm·R_bias, code 8 | 1.355 | 1.318 to 1.375 (−2.7 % to +1.5 %) | ±5 % of tt 27 °C |
+| Gm change, input common mode 0.875 and 0.925 V | −0.20 %, +0.17 % | −0.34 % to +0.40 % | ±3 % |
+| Output common mode at rest | 0.899 V | 0.872 to 0.925 V | 0.85 to 0.95 V |
+| Output common mode over ±200 mV a side, farthest from 0.9 V | 0.873 V | 0.741 to 0.998 V | 0.85 to 0.95 V (missed) |
+| Output resistance of each side, over ±200 mV a side | 1,254 MΩ | 647 to 1,986 MΩ | at least 408 MΩ |
+| Output resistance of each side, about rest | 1,982 MΩ | 1,059 to 2,210 MΩ | at least 408 MΩ |
+| HD3 at 10 mV peak | −98.2 dBc | −112.0 to −90.8 dBc | below −70 dBc at tt 27 °C |
+| HD3 with the tail resistors shorted | −64.7 dBc | −69.7 to −61.2 dBc | above HD3 with them |
+| Supply current of the OTA and its CMFB | 1.72 µA | 1.33 to 2.23 µA | at most 6 µA at tt 27 °C |
 | Replica loop, phase margin and unity gain | 88.4°, 391 kHz | 81.5° to 104.0°, 271 to 439 kHz | at least 60° |
 | CMFB loop, phase margin and unity gain | 68.9°, 175 kHz | 64.9° to 76.1°, 137 to 198 kHz | at least 60° |
 | Input noise at 1 kHz and 100 kHz | 158.7, 90.0 nV/√Hz | 138.4 to 185.4, 75.0 to 111.6 nV/√Hz | |
@@ -320,9 +322,9 @@ The datasheet is `cace/draft/ota.yaml`, with four templates in `cace/draft/templ
 | Thermal part at the modulator input | 93.0 dB below full scale | 90.9 to 94.5 dB | at least 98 dB (missed) |
 | Flicker part at the modulator input | 95.1 dB below full scale | 94.0 to 96.2 dB | at least 92 dB |
 
-The DC rows lack ff, sf and fs at −40 °C, where the walk lost its operating point in this run. The run was made with the revision of `ota_dc.sch` that stepped the trim codes inside the walk. The present revision takes codes 15 and 0 from sweeps of their own and has not been run at every condition, so `make check` does not run the datasheet yet (`plan:cace:ota`). With 40 mismatch samples at tt and 27 °C, the `ota` bench of `signoff` reads an input offset sigma of 1.24 mV and a Gm sigma of 0.24 µS on the schematic (`signoff sim signoff/bamres.toml ota --schematic` at the desk).
+The output common mode moves with the swing because the CMFB's sense pairs leave their range at 100 to 200 mV a side and the tails of the CMFB follow the bias unit while the pair's current follows the replica, so the share of the tail current that the loads need changes with temperature (41 % to 63 % on the `ctl` side at rest, read at the desk from the operating points). At the sizing study's largest `vy` of 220 mV between the outputs at 0 dBFS (110 mV a side) it lies 3 mV below 0.9 V at tt 27 °C and 63 mV below it at fs −40 °C (the readings at 190 mV apart in the same run). With 40 mismatch samples at tt and 27 °C, the `ota` bench of `signoff` reads an input offset sigma of 1.24 mV and a Gm sigma of 0.24 µS on the schematic (`signoff sim signoff/bamres.toml ota --schematic` at the desk).
 
-The thermal part of the noise misses the plan's budget of 98 dB: with 6.67 µS a side, the input pair's shot noise alone leaves about 96 dB, so the budget needs about twice the Gm from the sizing study. The total OTA noise still leaves the study's DR estimate above the specification. The hand check of `benches/tests/test_ota_curve.py` takes Gm = I0/(n·U_T) with I0 = 40/21.8 of one bias pfet unit (118 nA) and n = 1.5, 5.58 µS against the simulated value, and `benches/tests/test_ota_datasheet.py` compares the walk's Gm and HD3 at tt and 27 °C with a plain DC sweep (`benches/ota_curve.py`) and the bench's noise transfer with the sizing study's MNA solution.
+The thermal part of the noise misses the plan's budget of 98 dB: at 1 MHz the input pair gives 77 % of it and the pfet loads 21 %, and with 6.67 µS a side the input pair's shot noise alone leaves about 96 dB, so the budget needs about twice the Gm from the sizing study. The three attempts on copies of the netlist are in the row `miss:cace:ota:noise_thermal`. The total OTA noise still leaves the study's DR estimate above the specification. The hand check of `benches/tests/test_ota_curve.py` takes Gm = I0/(n·U_T) with I0 = 40/21.8 of one bias pfet unit (118 nA) and n = 1.5, 5.58 µS against the simulated value, and `benches/tests/test_ota_datasheet.py` compares the walk's Gm and HD3 at tt and 27 °C with a plain DC sweep (`benches/ota_curve.py`) and the bench's noise transfer with the sizing study's MNA solution.
 
     python -m benches.ota_curve --corner ss_hot --out build/ota_curve_ss_hot.txt
 
@@ -345,7 +347,7 @@ The figures are those of an ideal model with the ngspice noise of single devices
 
 `make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, one reads the built GDS files with KLayout from the venv, and some run ngspice on the kit's combined library, one thread each, in folders under `build/test-ngspice`. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
 
-`make test` then runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files (with listed misses and relative limits), the bias against its hand calculation, that the bias stays dead without its start-up devices, the loop break of `benches/loopbreak.py`, the OTA curve command against wrong inputs and its Gm against a hand calculation, and the OTA datasheet's noise transfer against the sizing study and its Gm and HD3 against a plain DC sweep.
+`make test` then runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files (with listed misses and relative limits), the bias against its hand calculation, that the bias stays dead without its start-up devices, the loop break of `benches/loopbreak.py`, the OTA curve command against wrong inputs and its Gm against a hand calculation, and the OTA datasheet's noise transfer against the sizing study, its Gm and HD3 against a plain DC sweep, and its output resistance and output common mode over the swing against a DC sweep of the outputs apart.
 
 A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`. It passes while its case fails and prints the miss, and it fails once its case passes, so that you drop the row.
 
