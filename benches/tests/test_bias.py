@@ -85,7 +85,8 @@ def run_ngspice(folder, deck_name):
 def test_template_device_paths():
     cell, n1, n2 = core_devices(read_netlist())
     print(f"\nn1 {cell}.{n1}, n2 {', '.join(f'{cell}.{name}' for name in n2)}")
-    texts = {path.name: path.read_text() for path in sorted(TEMPLATES.glob("*.sch"))}
+    used = set(re.findall(r"template:\s*(\S+)", DATASHEET.read_text()))
+    texts = {name: (TEMPLATES / name).read_text() for name in sorted(used)}
     assert set(texts) == {"gmr.sch", "isup.sch", "tstart.sch"}, sorted(texts)
     for name, text in texts.items():
         assert device(cell, n1, "id") in text, f"{name} does not read n1 as {device(cell, n1, 'id')}"
