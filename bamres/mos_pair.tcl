@@ -273,6 +273,25 @@ proc bamres::mos_pair::plan {cell params} {
         }
     }
     lappend ports body
+
+    # Refuse a plan whose metal joins two ports. A channel is as tall as its
+    # pins need, and the reach of its nets to their buses can add a track
+    # that then runs into the next channel's tracks.
+    set owners [dict create]
+    set metal [bamres::block::metal_of $shapes]
+    foreach label $labels {
+        lassign $label net layer lx0 ly0 lx1 ly1
+        foreach shape $metal {
+            lassign $shape kind a b c d group
+            if {$kind ne $layer || $a > $lx0 || $b > $ly0 || $c < $lx1 || $d < $ly1} continue
+            if {[dict exists $owners $group] && [dict get $owners $group] ne $net} {
+                bamres::fail "$cell: the metal of [dict get $owners $group] and $net meets, because a channel takes\
+                        more tracks than its height; try another pattern"
+            }
+            dict set owners $group $net
+            break
+        }
+    }
     set rings [list [list $ring_kind $content]]
     set plan [dict create cell $cell primitive mos_pair shapes $shapes labels $labels ports $ports \
             devices $devices units $units offsets $offsets rings $rings \
