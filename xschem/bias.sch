@@ -25,13 +25,10 @@ C {devices/lab_pin.sym} 520 20 0 0 {name=l12 lab=vbp}
 C {devices/lab_pin.sym} 680 0 2 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 680 20 2 0 {name=l14 lab=vdd}
 C {bias_pullup.sym} 900 0 0 0 {name=x4}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l15 lab=m1}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l15 lab=su}
 C {devices/lab_pin.sym} 820 20 0 0 {name=l16 lab=vbn}
-C {devices/lab_pin.sym} 820 40 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 820 60 0 0 {name=l18 lab=m2}
-C {devices/lab_pin.sym} 980 0 2 0 {name=l19 lab=m3}
-C {devices/lab_pin.sym} 980 20 2 0 {name=l20 lab=su}
-C {devices/lab_pin.sym} 980 40 2 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 980 0 2 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 980 20 2 0 {name=l18 lab=vdd}
 C {bias_rtrim.sym} 1200 0 0 0 {name=x5}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l22 lab=nr}
 C {devices/lab_pin.sym} 1120 20 0 0 {name=l23 lab=vss}

@@ -24,6 +24,7 @@ set num_threads=1
 * with another shunt conductance where the solver lands off the rails
 set currents = ( )
 set sane = 1
+set outside = 0
 foreach level -1m 0 1m
   alter vd dc=$level
   set found = 0
@@ -33,6 +34,16 @@ foreach level -1m 0 1m
       op
       let ok = (v(xota.t) gt 0.1) * (v(xota.t) lt 1.0) * (v(outp) gt 0.7) * (v(outp) lt 1.1)
       set found = $&ok
+    end
+  end
+  * check every node against the rails
+  display > rails.txt
+  set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+  foreach node $nodes
+    if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+    else
+      echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+      set outside = 1
     end
   end
   if $found eq 0
@@ -47,7 +58,7 @@ foreach level -1m 0 1m
 end
 
 * offset from the current at zero and the slope, written only from sane points
-if $sane eq 1
+if $sane eq 1 & $outside eq 0
   let im = $currents[1]
   let i0 = $currents[2]
   let ip = $currents[3]

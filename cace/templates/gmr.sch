@@ -47,6 +47,7 @@ set num_threads=1
 set results = ( )
 set currents = ( )
 set live = 1
+set outside = 0
 
 * solve codes 0, 8 and 15, one bit source at a time
 foreach code 0 8 15
@@ -57,6 +58,16 @@ foreach code 0 8 15
     let rest = floor(rest / 2)
   end
   op
+  * check every node against the rails
+  display > rails.txt
+  set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+  foreach node $nodes
+    if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+    else
+      echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+      set outside = 1
+    end
+  end
 
   * take gm R_bias of n1 as gm(n1) v(nr) / I(n2)
   let in1 = @m.x1.x1.xn13.msky130_fd_pr__nfet_01v8[id]
@@ -72,7 +83,7 @@ foreach code 0 8 15
 end
 
 * write nothing for a dead operating point
-if $live eq 1
+if $live eq 1 & $outside eq 0
   echo $results $currents > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end
 .endc

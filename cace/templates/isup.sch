@@ -46,11 +46,22 @@ C {devices/code_shown.sym} 200 -380 0 0 {name=NGSPICE only_toplevel=false value=
 set num_threads=1
 set results = ( )
 set live = 1
+set outside = 0
 
 * solve the nominal, low and high supply
 foreach supply CACE\{vdd\} CACE\{vdd_low\} CACE\{vdd_high\}
   alter vvdd dc=$supply
   op
+  * check every node against the rails
+  display > rails.txt
+  set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+  foreach node $nodes
+    if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+    else
+      echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+      set outside = 1
+    end
+  end
   let current = -i(vvdd)
   let in1 = @m.x1.x1.xn13.msky130_fd_pr__nfet_01v8[id]
   echo isup: $supply V supply current $&current A I(n1) $&in1 A
@@ -63,7 +74,7 @@ end
 
 * add the change from the low to the high supply
 let change = $results[3] - $results[2]
-if $live eq 1
+if $live eq 1 & $outside eq 0
   echo $results $&change > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end
 .endc

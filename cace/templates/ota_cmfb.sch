@@ -46,12 +46,23 @@ set num_threads=1
 * operating point, tried again with another shunt conductance where the solver lands
 * on a point off the circuit's own
 set sane = 0
+set outside = 0
 foreach shunt 1e13 1e12 1e11
   if $sane eq 0
     option rshunt=$shunt
     op
     let ok = (v(xota.t) gt 0.1) * (v(xota.t) lt 1.0) * (v(outp) gt 0.7) * (v(outp) lt 1.1)
     set sane = $&ok
+  end
+end
+* check every node against the rails
+display > rails.txt
+set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+foreach node $nodes
+  if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+  else
+    echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+    set outside = 1
   end
 end
 
@@ -69,7 +80,7 @@ let crossing_khz = crossing / 1e3
 echo ota_cmfb: loop gain $&gain_dc dB at 1 Hz, phase $&phase_dc, unity at $&crossing_khz kHz, margin $&margin deg
 
 * write nothing off the operating point or where the loop is not negative feedback
-let ok = $sane * (abs(phase_dc) lt 30)
+let ok = $sane * ($outside eq 0) * (abs(phase_dc) lt 30)
 if ok gt 0
   echo $&margin $&crossing_khz $&gain_dc > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end

@@ -17,7 +17,7 @@ C {devices/code_shown.sym} -400 -250 0 0 {name=NGSPICE only_toplevel=false value
 .temp CACE\{temperature\}
 
 * step variable, 32 points a unit
-Vstep step 0 0
+Vstep ctl_step 0 0
 
 * supplies, the bias with bits 0 to 2 together and bit 3 apart, and the OTA on its own supply
 Vdd vdd 0 CACE\{vdd\}
@@ -30,7 +30,7 @@ xbias vdd 0 low low low high vbn vbp bias
 xota vdda 0 inp inn outp outn vbn vbp ota
 
 * loop-filter load, R2 taken out for the output resistance
-Btwo outp outn I = v(outp, outn) / CACE\{r2\} * pwl(v(step), -1, 1, 7, 1, 8, 0, 100, 0)
+Btwo outp outn I = v(outp, outn) / CACE\{r2\} * pwl(v(ctl_step), -1, 1, 7, 1, 8, 0, 100, 0)
 Ctwo outp outn CACE\{c2\}
 Cthp outp inp CACE\{c3\}
 Cthn outn inn CACE\{c3\}
@@ -40,18 +40,18 @@ Cthn outn inn CACE\{c3\}
 Vcm cmdc 0 CACE\{vcm\}
 Vcmt cm cmdc pwl(0 0 50u 0 100u \{CACE\{vcm_low\} - CACE\{vcm\}\} 400u \{CACE\{vcm_low\} - CACE\{vcm\}\} 450u \{CACE\{vcm_high\} - CACE\{vcm\}\} 750u \{CACE\{vcm_high\} - CACE\{vcm\}\} 800u 0)
 Vdt vd vdw pwl(0 0 150u 0 160u 1m 250u 1m 260u -1m 350u -1m 360u 0 500u 0 510u 1m 600u 1m 610u -1m 700u -1m 710u 0 2600u 0 2610u 1m 2700u 1m 2710u -1m 2800u -1m 2810u 0 2950u 0 2960u 1m 3050u 1m 3060u -1m 3150u -1m)
-Bd vdw 0 V = pwl(v(step), -1, 0, 0, 0, 1, 1m, 2, -1m, 3, 0, 100, 0) + CACE\{amplitude\} * sin(2 * pi * pwl(v(step), -1, 0, 4, 0, 5, 1, 100, 1)) + CACE\{amplitude\} * sin(2 * pi * pwl(v(step), -1, 0, 6, 0, 7, 1, 100, 1))
+Bd vdw 0 V = pwl(v(ctl_step), -1, 0, 0, 0, 1, 1m, 2, -1m, 3, 0, 100, 0) + CACE\{amplitude\} * sin(2 * pi * pwl(v(ctl_step), -1, 0, 4, 0, 5, 1, 100, 1)) + CACE\{amplitude\} * sin(2 * pi * pwl(v(ctl_step), -1, 0, 6, 0, 7, 1, 100, 1))
 Evp inp cm vd 0 0.5
 Evn inn cm vd 0 -0.5
 
 * outputs shorted through the sources, or held apart by them: 20 mV about rest in the
 * walk, and about 200 mV and 400 mV each way, which is 100 mV and 200 mV of swing a side
 Vapart outp apart pwl(0 0 850u 0 950u 0.19 1050u 0.19 1060u 0.21 1160u 0.21 1260u 0.39 1360u 0.39 1370u 0.41 1470u 0.41 1670u 0 1720u 0 1820u -0.19 1920u -0.19 1930u -0.21 2030u -0.21 2130u -0.39 2230u -0.39 2240u -0.41 2340u -0.41 2440u 0)
-Bsc apart outn V = pwl(v(step), -1, 0, 8, 0, 9, -0.01, 10, 0.01, 11, 0, 100, 0)
+Bsc apart outn V = pwl(v(ctl_step), -1, 0, 8, 0, 9, -0.01, 10, 0.01, 11, 0, 100, 0)
 
 * tail resistors of the pair and the replica, shorted for the second period
-Bshort xota.sp xota.t I = v(xota.sp, xota.t) * 0.1 * pwl(v(step), -1, 0, 5, 0, 6, 1, 7, 1, 8, 0, 100, 0)
-Bshortr xota.sr xota.t I = v(xota.sr, xota.t) * 0.1 * pwl(v(step), -1, 0, 5, 0, 6, 1, 7, 1, 8, 0, 100, 0)
+Bshort xota.sp xota.t I = v(xota.sp, xota.t) * 0.1 * pwl(v(ctl_step), -1, 0, 5, 0, 6, 1, 7, 1, 8, 0, 100, 0)
+Bshortr xota.sr xota.t I = v(xota.sr, xota.t) * 0.1 * pwl(v(ctl_step), -1, 0, 5, 0, 6, 1, 7, 1, 8, 0, 100, 0)
 
 * operating point at code 8, as read at tt, moved with temperature
 .param tk=CACE\{temperature\}
@@ -68,6 +68,7 @@ set num_threads=1
 * conductance where the solver lands on a point off the circuit's own
 save all @m.xbias.x1.xn21.msky130_fd_pr__nfet_01v8[id] @m.xbias.x1.xn22.msky130_fd_pr__nfet_01v8[id] @m.xbias.x1.xn24.msky130_fd_pr__nfet_01v8[id] @m.xbias.x1.xn25.msky130_fd_pr__nfet_01v8[id]
 set live = 0
+set outside = 0
 foreach shunt 1e13 1e12 1e11
   if $live eq 0
     option rshunt=$shunt
@@ -78,6 +79,16 @@ foreach shunt 1e13 1e12 1e11
     else
       echo ota_dc: the walk left the operating point with rshunt $shunt
     end
+  end
+end
+* check every node against the rails
+display > rails.txt
+set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+foreach node $nodes
+  if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+  else
+    echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+    set outside = 1
   end
 end
 let n2 = @m.xbias.x1.xn21.msky130_fd_pr__nfet_01v8[id][0] + @m.xbias.x1.xn22.msky130_fd_pr__nfet_01v8[id][0] + @m.xbias.x1.xn24.msky130_fd_pr__nfet_01v8[id][0] + @m.xbias.x1.xn25.msky130_fd_pr__nfet_01v8[id][0]
@@ -141,6 +152,16 @@ foreach shunt 1e13 1e12 3e12
     set found = $&ok
   end
 end
+* check every node against the rails
+display > rails.txt
+set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+foreach node $nodes
+  if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+  else
+    echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+    set outside = 1
+  end
+end
 if $found eq 0
   echo ota_dc: the transient has no sane operating point
   set live = 0
@@ -189,7 +210,7 @@ set rout = $&rout
 set vocmswing = $&vocmswing
 
 * write nothing for a dead or lost operating point
-if $live eq 1
+if $live eq 1 & $outside eq 0
   echo $gm0 $gm8 $gm15 $shiftlow $shifthigh $walk[2] $mono $walk[3] $walk[4] $rout $walk[5] $walk[6] $walk[7] $walk[8] $vocmswing > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end
 .endc

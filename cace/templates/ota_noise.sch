@@ -39,12 +39,23 @@ set num_threads=1
 * operating point, tried again with another shunt conductance where the solver lands
 * on a point off the circuit's own
 set sane = 0
+set outside = 0
 foreach shunt 1e13 1e12 1e11
   if $sane eq 0
     option rshunt=$shunt
     op
     let ok = (v(xota.t) gt 0.1) * (v(xota.t) lt 1.0) * (v(outp) gt 0.7) * (v(outp) lt 1.1)
     set sane = $&ok
+  end
+end
+* check every node against the rails
+display > rails.txt
+set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+foreach node $nodes
+  if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+  else
+    echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+    set outside = 1
   end
 end
 noise v(outp,outn) vd dec 20 10 1e6
@@ -73,7 +84,7 @@ echo ota_noise: $&at1k nV/rtHz at 1 kHz, $&at100k at 100 kHz, $&rms uV rms in ba
 echo ota_noise: at the modulator input, thermal $&thermal_db dB and flicker $&flicker_db dB below full scale
 
 * write nothing off the operating point or the expected frequency grid
-let ok = $sane * (check lt 1e-3)
+let ok = $sane * ($outside eq 0) * (check lt 1e-3)
 if ok gt 0
   echo $&at1k $&at100k $&rms $&thermal_db $&flicker_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end

@@ -40,14 +40,24 @@ C {devices/lab_pin.sym} -80 240 0 0 {name=p26 lab=0}
 C {devices/code_shown.sym} 200 -380 0 0 {name=NGSPICE only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{root\}/build/cace/bias/dut/bias_CACE\{temperature\}.spice
 .temp CACE\{temperature\}
-.nodeset v(vbn)=0.5 v(vbp)=0.8
 
 .control
 set num_threads=1
-save @m.x1.x1.xn13.msky130_fd_pr__nfet_01v8[id]
+set outside = 0
+save all @m.x1.x1.xn13.msky130_fd_pr__nfet_01v8[id]
 
 * find the final current at the full supply
 op
+* check every node against the rails
+display > rails.txt
+set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+foreach node $nodes
+  if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+  else
+    echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+    set outside = 1
+  end
+end
 let final = @m.x1.x1.xn13.msky130_fd_pr__nfet_01v8[id]
 set final = $&final
 echo tstart: final I(n1) $final A
@@ -59,6 +69,16 @@ else
   let stop = CACE\{ramp\} + 200e-6
   let step = stop / 4000
   tran $&step $&stop uic
+  * check every node against the rails
+  display > rails.txt
+  set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+  foreach node $nodes
+    if vecmax(v($node)) le 2.1 & vecmin(v($node)) ge -0.3
+    else
+      echo rails: $node leaves -0.3 V to 2.1 V in $curplot
+      set outside = 1
+    end
+  end
 
   * find the last sample outside 1 % of the final current
   let current = @m.x1.x1.xn13.msky130_fd_pr__nfet_01v8[id]
@@ -71,7 +91,9 @@ else
     if last lt length(current) - 1
       let tstart = time[last + 1]
       echo tstart: $&tstart s
-      echo $&tstart > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+      if $outside eq 0
+        echo $&tstart > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+      end
     else
       let ratio = current[length(current) - 1] / $final
       echo tstart: no start-up. I(n1) ends at $&ratio of its final value
