@@ -21,7 +21,7 @@ These are the findings of "Design review of the BAMRES plan", in the project's w
      - The kit's ngspice models leave ``res_xhigh_po`` flat over temperature (1.474969, 1.474974 and 1.474936 MΩ at −40, 27 and 125 °C for a 0.35 × 200 µm strip), against ratios of 1.178 and 0.784 from the card's tc1 and tc2. With the 27 °C trim code held, f0 moves −15.1 % and +27.6 %.
      - blocker
      - Every bench that runs over temperature scales the body length of each poly resistor by tc1 and tc2 read from the kit's model file. The trim search runs once at 27 °C and the code is held. R2 is partly ``res_iso_pw`` so that R_P·R2 drifts little.
-     - Not built yet. The resistor temperature correction (``plan:study:resistor_tc``) carries a unit test of one strip at −40, 27 and 125 °C against 1.178 and 0.784 within 1 %. The rows ``lf_q`` and ``lf_f0`` run with the held code.
+     - ``benches/tempco.py`` with ``test_corrected_strip_follows_card`` of ``benches/tests/test_tempco.py``, one strip at −40, 27 and 125 °C against the card's 1.178 and 0.784 within 1 % (see B1). The sizing study chose no ``res_iso_pw`` part in R2 and holds f0 within −7.1 % and +10.7 % with the 27 °C code. The rows ``lf_q`` and ``lf_f0`` (``plan:block:loopfilter``) will run with the held code.
    * - R2
      - With the input pair biased by the ``vx`` common mode, I_D(V_GS) sets the current and R_bias has no effect, so ``gm_trim`` moves nothing. Gm is +27 % at ff and sf −40 °C and −22 % at ss 125 °C, and Q reaches −3.7 at ff −40 °C.
      - blocker
@@ -46,7 +46,7 @@ These are the findings of "Design review of the BAMRES plan", in the project's w
      - A ring check that merges tap and li1 passes a 20 × 20 µm p-tap ring with a 1 µm cut in tap under continuous li1, and a deep n-well ring cut in n-well only. LVS sees one net and DRC has nothing to flag.
      - major
      - The ring check tests the defining layer alone, tap diffusion with its implant, or n-well overlapping the deep n-well edge all round. Metal never counts.
-     - Not built yet. The ``ring`` primitive and the ring check (``plan:primitive:ring``, ``plan:check:ring_closure``) carry the planted faults of a full cut, a diffusion-only cut and an n-well-only cut (``plan:fault:ring_gap``).
+     - ``checks/ring_closure.py``, run by ``make check-rings``, and the planted faults ``ring_gap_full``, ``ring_gap_diffusion`` and ``ring_gap_nwell`` of ``signoff/bamres.toml``, each of which must make it say OPEN.
    * - R7
      - A Verilog-A comparator that follows tanh(vy) for the whole clock-high phase closes an analog loop, which settles at analog DAC levels (median 0.354) and gives 130 to 151 dB SQNDR against 114.4 dB.
      - major
@@ -96,7 +96,7 @@ A second reading of the plan and the specification, without simulation, raised t
      - The SR latch drives the DAC directly, so the StrongARM delay τ·ln(1/\|vy\|) moves every DAC edge. One period moves ``vy`` by about 4 mV, so many decisions start from a millivolt or less and the delay spreads by about τ rms. For τ = 100 ps at a slow corner, each transition carries 2 × 100 ps / 48.8 ns = 0.4 % of a period's charge, which, white over OSR 512 with transitions in half the periods, limits SNR to about 75 dB at full scale against the 80 dB DR row. The behavioural loop uses ideal edges and would not see it.
      - major
      - Flip-flops retime the decision between the SR latch and the DAC, clocked by ``clockgen`` a fixed few nanoseconds after the comparator, one flip-flop of the same cell for each DAC side (see C1). That delay enters H_DAC and the behavioural loop as excess loop delay.
-     - Not built yet. The ``comparator`` and ``clockgen`` blocks (``plan:block:comparator``, ``plan:block:clockgen``, whose pending rows name this rule) carry it, with the row ``dr``.
+     - The ``comparator`` datasheet (``cace/comparator.yaml``) measures the decision delay from 10 mV down to 1 µV, fits τ and holds the delay at the smallest input that the DR row needs resolved (0.67 nV) to 3.4 ns at every corner, which leaves the planned retiming edge 4.0 ns after the clock edge the flip-flop's set-up time. The ``dac`` and ``clockgen`` blocks (``plan:block:dac``, ``plan:block:clockgen``, whose pending rows name this rule) carry the retiming itself, with the row ``dr``.
 
 Review of the changes
 ---------------------
@@ -197,7 +197,7 @@ The sizing study (``doc/sizing.md``, written by ``make sizing``) changes the arc
 Findings of the review of the block work orders
 -----------------------------------------------
 
-These are the findings B1 to B5 of "Design review of the BAMRES plan", section "Review of the block work orders", in the project's words. B1 concerns the resistor temperature correction, which the bias block brought in. B2 to B5 concern the comparator, the DAC and the clock generator, which are not built yet, so their rows name the part and the bench that will carry them.
+These are the findings B1 to B5 of "Design review of the BAMRES plan", section "Review of the block work orders", in the project's words. B1 concerns the resistor temperature correction, which the bias block brought in. B2 to B5 concern the comparator, the DAC and the clock generator. The comparator is built, and where the DAC or the clock generator carries the rest of a finding, the row names that part.
 
 .. list-table::
    :header-rows: 1
@@ -217,12 +217,12 @@ These are the findings B1 to B5 of "Design review of the BAMRES plan", section "
      - Where the comparator is still regenerating at the retiming edge, both flip-flops can capture the same value, so the differential DAC output is zero while ``dout`` reads ±1, an error that bypasses the noise shaping. In the review's loop model \|vy\| < 10 µV in 2.1e-3 of the periods, and DR ≥ 80 dB allows about 2.6e-6, which needs resolution down to about 5 nV.
      - major
      - The resolution target comes from the DR row. A bench sweeps the comparator's input down to 1 nV at the slowest corner and counts the cycles whose flip-flop outputs are not complementary.
-     - Not built yet: the ``comparator``, ``dac`` and ``clockgen`` blocks (``plan:block:comparator``, ``plan:block:dac``, ``plan:block:clockgen``) and their datasheets.
+     - Parameter ``decision`` of the ``comparator`` datasheet derives the smallest input to resolve from the DR row with 10 dB of margin and the sizing study's ``vy`` (0.67 nV) and holds the delay there to 3.4 ns at tt, ss and ff and −40, 27 and 125 °C. ngspice resolves the latch only down to about 1 µV after a decision of the other sign, so the delays at 10 nV, 1 nV and 0.67 nV follow from the time constant fitted at 100 µV, 10 µV and 1 µV. The count of cycles whose flip-flop outputs are not complementary, down to 1 nV at the slowest corner, belongs to the ``dac`` and ``clockgen`` blocks (``plan:block:dac``, ``plan:block:clockgen``).
    * - B3
      - The comparator's kickback lands on ``vy`` and acts on the next decision, and only about 40 % of it reaches ``vx`` through C3. In the review's loop model ±2 fC per side changed SQNR by less than the scatter between runs, while +10 fC cost 33 dB at −60 dBFS and −10 fC cost 13 dB at −40 dBFS, so a limit derived through ``vx`` alone is wrong.
      - major
      - A provisional limit of 2 fC of differential kick per decision, measured at 10 µV and 10 mV of input, and a final check in the behavioural loop with the measured kick injected on ``vy`` in both signs, at most 0.5 dB loss of noise floor.
-     - Not built yet: the ``comparator`` datasheet (``plan:cace:comparator``) and the behavioural loop (``plan:study:behavioural_loop``).
+     - Parameter ``decision`` of the ``comparator`` datasheet: the charge that the input sources deliver while the clock is high, common and differential, at 10 mV and 10 µV, with the differential part held to 2 fC at every corner and temperature. The behavioural loop (``plan:study:behavioural_loop``) will inject the measured kick.
    * - B4
      - A ``dout`` buffer on one retiming flip-flop only shifts that flip-flop's edges by 15.2/10.9 ps at tt and 22.0/13.0 ps at ss −40 °C (the kit's ``dfxtp_1`` tables), an up/down asymmetry of 2.2 to 4.5 ps against a limit of 2 ps.
      - minor
@@ -232,7 +232,7 @@ These are the findings B1 to B5 of "Design review of the BAMRES plan", section "
      - ngspice adds no device noise in a transient, so an erf fit of the comparator's decisions returns the rms of the ``trrandom`` sources placed in the bench, and the latch's own devices never enter it. The figure cannot fail.
      - minor
      - The sources are sized from a stated estimate (kT/C of the integration nodes and the input pair's noise over the integration time), the erf result is checked against that estimate within a factor of 2, and the figure is reported as an estimate.
-     - Not built yet: the ``comparator`` datasheet (``plan:cace:comparator``).
+     - Parameters ``noise_tt``, ``noise_ss_hot`` and ``noise_ff_cold`` of the ``comparator`` datasheet. The bench takes the capacitance of the integration node from an ``.ac`` and the integration gain and time from a noiseless decision, sizes its sources from them, and requires the erf fit within 0.5 to 2 of the hand figure kT/C_p·(4/A + 2/A²).
 
 Review of the OTA change
 ------------------------
@@ -284,7 +284,7 @@ The OTA as built changes the plan in four ways. The pair's tail node is held by 
      - None needed for DR: against the full scale of 1.8 V peak, 43 µV of total noise leaves 89.4 dB. The plan's budget for the OTA's thermal part alone (98 dB below full scale) is not met, listed as ``miss:cace:ota:noise_thermal`` with three attempts.
      - Parameter ``noise`` of the datasheet.
    * - O8
-     - The DC operating point sometimes converged to a point with nodes far outside the rails (the tail node at −0.76 V, an inner node at 4.8e8 V), in 2 of 30 mismatch runs and at single corners.
-     - minor
+     - The DC operating point sometimes converged to a point with nodes far outside the rails (the tail node at −0.76 V, an inner node at 4.8e8 V), in 2 of 30 mismatch runs and at single corners. The cause is the kit card of ``res_xhigh_po``, whose body resistance turns negative above about 307 V across a 28.3 µm strip, so the solver can settle with nodes far outside the rails: with the supply ramped in 100 µs at ss 27 °C under ``ngbehavior=hsa``, the tail node jumped from 0.355 V to 111.8 V and stayed there, with inner strip nodes near ±1e9 V.
+     - major
      - Every bench sets its node guesses from operating points read at tt and moves them with temperature, checks its operating point against the rails, tries again with another shunt conductance, and writes no result when no point is sane, so that CACE fails. The datasheet's small-signal DC figures come from one continuous sweep from the operating point.
-     - The four templates of ``cace/ota.yaml`` do all of this, and ``make check`` runs them. Under the compatibility mode that CACE writes (``ngbehavior=hsa``) DC sweeps and fresh operating points at −40 °C still land on a second solution with the tail node at −0.72 V, ``dr`` at the rail and mA flowing round the ``res_xhigh_po`` strips of ``ota_rx``, which the kit model's voltage coefficient admits with hundreds of volts inside a strip; so ``ota_dc.sch`` takes Gm at the input common-mode ends and at codes 15 and 0, and the output resistance over the swing, from one transient from the operating point at rest, which follows the circuit's own point at every condition. ``test_output_resistance_over_the_swing_against_a_dc_sweep`` compares that transient with a plain DC sweep at tt 27 °C.
+     - Every bench of the project, the CACE templates and the ``ota`` bench of ``signoff``, lists the node voltages of each operating point and transient and writes no result where one lies outside −0.3 V to 2.1 V (−0.6 V to 2.4 V in the comparator's switching benches), and ``benches/tests/test_rails.py`` runs the check just inside and just past each end of both bands. The four templates of ``cace/ota.yaml`` also retry with another shunt conductance, and ``make check`` runs them. Under the compatibility mode that CACE writes (``ngbehavior=hsa``) DC sweeps and fresh operating points at −40 °C still land on a second solution with the tail node at −0.72 V, ``dr`` at the rail and mA flowing round the ``res_xhigh_po`` strips of ``ota_rx``, which the kit model's voltage coefficient admits with hundreds of volts inside a strip; so ``ota_dc.sch`` takes Gm at the input common-mode ends and at codes 15 and 0, and the output resistance over the swing, from one transient from the operating point at rest, which follows the circuit's own point at every condition. ``test_output_resistance_over_the_swing_against_a_dc_sweep`` compares that transient with a plain DC sweep at tt 27 °C.

@@ -6,6 +6,7 @@ set ::block_scratch [file join $::root build test-block]
 set ::block_nets {a_d a_g tail b_d b_g tail vss}
 source $::block_case
 source [file join $::root layout bias.tcl]
+source [file join $::root layout comparator.tcl]
 
 # pair_small at the origin of a block with ports tail and vss
 proc tiny_block {{ports {tail vss}}} {
@@ -313,7 +314,15 @@ test block-26 "the bias block's plan passes every check, with its outline, ports
     puts "  bias outline [bamres::um [lindex [dict get $plan bbox] 2]] x [bamres::um [lindex [dict get $plan bbox] 3]] um"
     list [dict get $plan bbox] [dict get $plan ports] $labels [halo_misses $plan] [llength [dict get $plan devices]] \
             [llength [dict get $plan rings]]
-} {{0 0 84640 31280} {vdd vss gm_trim0 gm_trim1 gm_trim2 gm_trim3 vbn vbp} {{gm_trim0 metal3} {gm_trim1 metal3} {gm_trim2 metal3} {gm_trim3 metal3} {vss metal4} {vdd metal4} {vbn metal4} {vbp metal4}} {} 45 5}
+} {{0 0 84640 31280} {vdd vss gm_trim0 gm_trim1 gm_trim2 gm_trim3 vbn vbp} {{gm_trim0 metal3} {gm_trim1 metal3} {gm_trim2 metal3} {gm_trim3 metal3} {vss metal4} {vdd metal4} {vbn metal4} {vbp metal4}} {} 43 5}
+
+test block-26c "the comparator block's plan passes every check, with its outline, ports, labels and devices" {
+    set plan [comparator_plan comparator]
+    set labels [lmap label [dict get $plan labels] {lrange $label 0 1}]
+    puts "  comparator outline [bamres::um [lindex [dict get $plan bbox] 2]] x [bamres::um [lindex [dict get $plan bbox] 3]] um"
+    list [dict get $plan bbox] [dict get $plan ports] [lsort -index 0 $labels] [halo_misses $plan] \
+            [llength [dict get $plan devices]] [llength [dict get $plan rings]]
+} {{0 0 30360 46920} {vdd vss inp inn clk q qb} {{clk metal4} {inn metal4} {inp metal4} {q metal3} {qb metal3} {vdd metal4} {vss metal4}} {} 66 8}
 
 # Builds in Magic and make
 

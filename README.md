@@ -2,7 +2,7 @@
 
 BAMRES is a Tcl library of Magic layout primitives for the sky130A kit, and the second-order continuous-time delta-sigma modulator with a single-OTA resonator loop filter that is laid out with it, for a microphone interface on a die that is short of space. Each primitive draws a cell from a small parameter file and writes that cell's SPICE subcircuit from the same parameters, so LVS compares two independent descriptions.
 
-This release holds the library core and its six primitives: the common-centroid MIM array, the interdigitated resistor array, the binary-weighted R and C trim banks, the common-centroid transistor pair, and the tap and deep n-well rings, with the check that proves every ring closed. It also holds the sizing study of the loop filter, which chooses the filter's values and materials and writes the parameter files of its passive cells, and the first block, the constant-gm bias, with its schematic, layout and CACE datasheet. The OTA, comparator, DAC, clock generator and the modulator itself are not built yet. Every part that is not built yet, and every specification row that is not met yet, is listed in `signoff/pending`.
+This release holds the library core and its six primitives: the common-centroid MIM array, the interdigitated resistor array, the binary-weighted R and C trim banks, the common-centroid transistor pair, and the tap and deep n-well rings, with the check that proves every ring closed. It also holds the sizing study of the loop filter, which chooses the filter's values and materials and writes the parameter files of its passive cells, and three blocks with their schematics, layouts and CACE datasheets: the constant-gm bias, the OTA and the StrongARM comparator. The DAC, the clock generator, the loop filter and the modulator itself are not built yet. Every part that is not built yet, every specification row that is not met yet, and every known miss of the project's own tests is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -164,6 +164,8 @@ The default tolerance asks for a common centroid, as in `ABBA` or `ABBA`/`BAAB`.
 
 Sources and drains fall on metal1 into the channel below their row, and gates rise into the channel above it from a stub in the gap between two units. A net that several channels carry runs on a metal1 bus to the right of the units. Units stand 0.83 µm apart, so the gate stubs keep clear of the source and drain stubs, and a unit takes `l` plus 1.41 µm along the row.
 
+A channel is as tall as its pins need. The reach of a net to its bus can ask for one track more, which then runs into the next channel, so `mos_pair` refuses a plan whose metal joins two ports, with one line that names them. Some patterns of four devices in two rows, such as `ABCD`/`DCBA` with a net of its own on every terminal, are refused for it (unit tests `pair-7` and `pair-8`, and `miss:pair-7` in `signoff/pending`). Put the devices in one row, or order them so that the bused nets keep to the channel's ends.
+
 ### Rings
 
 `ring` draws a closed ring of one kind around an empty box, or around the cell of another parameter file, which it draws inside.
@@ -217,7 +219,7 @@ The cells of the loop filter (`mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `re
 | `bias_nmos` | n1 and n2 of `bias`, nfets of 10 µm by 2 µm, pattern BBABB | 1 and 4 units | 28.52 × 16.66 | 475.1 |
 | `bias_start` | start-up nfets of `bias`, pattern ABA, no dummies | 2 and 1 units | 14.72 × 16.32 | 240.2 |
 | `bias_pmos` | p1, p2 and the capacitor pc of `bias`, pfets of 4 µm by 4 µm, pattern CABBAC | 2 units each | 48.3 × 10.88 | 525.5 |
-| `bias_pullup` | start-up pull-up of `bias`, four 0.42 µm by 10 µm pfets in series, no dummies | | 28.06 × 8.5 | 238.5 |
+| `bias_pullup` | start-up pull-up of `bias`, a 0.42 µm by 20 µm pfet and one held off, A over B, no dummies | | 26.68 × 7.82 | 208.6 |
 | `bias_rtrim` | R_bias, `res_high_po` chain of 4 bits shorted while high, fixed part folded into 7 µm legs | 177.6 kΩ + (15 − code) × 3.06 kΩ | 34.5 × 20.74 | 715.5 |
 | `ota_ntail` | OTA sinks from `vbn`: the two CMFB tails and the feeds of the `vcp` and load diodes, nfets of 10 µm by 2 µm | 1 unit each | 18.86 × 28.22 | 532.2 |
 | `ota_ncas` | OTA nfet cascodes of both sides and of the replica, and the `vcn` diode, 10 µm by 2 µm | 1 unit each | 18.4 × 27.88 | 513.0 |
@@ -231,6 +233,13 @@ The cells of the loop filter (`mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `re
 | `ota_pdi` | CMFB sense-side diode and the `vcp` diode, pfets of 0.42 µm by 8 µm, no dummies | 5, 1 and 2 units | 24.84 × 13.94 | 346.3 |
 | `ota_rtail` | R_tail and the replica's, `res_high_po`, BBBABBBBABBB | 26.8 kΩ and 134 kΩ | 10.12 × 20.74 | 209.9 |
 | `ota_rx` | the replica's sense resistors and the `vcn` offset resistor, `res_xhigh_po`, 56 strips | 2 × 5 MΩ and 1.67 MΩ | 34.5 × 37.74 | 1,302.0 |
+| `cmp_nin` | comparator input pair and the nfet capacitors of its integration nodes, 2 µm by 0.3 µm, CAABBBBAAD/DAABBBBAAC | 8 and 2 units a side | 28.06 × 15.98 | 448.4 |
+| `cmp_tail` | clocked tail of the comparator, 0.42 µm by 0.6 µm, AB | 2 units | 11.96 × 6.46 | 77.3 |
+| `cmp_nx` | cross-coupled nfets and the output inverters' nfets, 0.42 µm by 0.15 µm, CDABBADC | 2 units each | 20.7 × 9.18 | 190.0 |
+| `cmp_px` | cross-coupled pfets and the output precharge, 0.42 µm by 0.15 µm, CABD/DBAC | 2 units each | 16.1 × 10.88 | 175.2 |
+| `cmp_ppre` | precharge of the integration nodes and the inverters' pfets, AB/CD, no dummies | 1 unit each | 7.82 × 8.5 | 66.5 |
+| `cmp_nlat` | nfets of the NOR SR latch, AB/DC, no dummies | 1 unit each | 7.82 × 7.82 | 61.2 |
+| `cmp_plat` | pfets of the NOR SR latch, ABCDDCBA, no dummies | 2 units each | 17.48 × 8.84 | 154.5 |
 C1 and C2 are drawn as two halves so that the block can connect each anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics. `res_r2` floats between the OTA outputs. Its drawn value at the nominal code is 40.8 MΩ, so that with the OTA's output resistance across it the filter sees 40 MΩ. `cap_trim_series` is not part of the loop filter: it is the C trim bank of the library, which carries the planted fault `trim_msb_open`.
 
 ## Blocks
@@ -252,9 +261,11 @@ Every bench that runs at more than one temperature goes through `benches/tempco.
 
     python -m benches.tempco --temp 125 --res nom build/xschem/bias.spice build/bias_125.spice
 
+Every bench checks every node of its operating points and transients against the rails, and writes no result where one lies outside −0.3 V to 2.1 V, or −0.6 V to 2.4 V in the comparator's benches, whose stacked internal nodes and the flip-flops' own are kicked up to 0.5 V past a rail by their edges, as far as a junction would clamp them. The kit card of `res_xhigh_po` gives a strip a negative resistance at some hundreds of volts across it, so ngspice can settle with nodes far outside the rails. A node past the band is such a solution, not a result. CACE then reports the result as missing, which fails `make cace`. A bench's own signal nodes, such as a step counter or a random source before its scaling, are named with the prefix `ctl_` and are left out, as is the scale of a DC sweep. The check lists the node voltages of the current plot with `display` into the run folder, by a relative name because ngspice lowercases a path inside backquotes, and a listing that cannot be read withholds the result too (`benches/tests/test_rails.py`).
+
 ### Bias
 
-`bias` is a constant-gm reference in weak inversion. The reference device n1 (one 10 µm by 2 µm nfet unit, diode-connected) and n2 (four units, over R_bias) carry equal currents through the pfet mirror p1 and p2 (4 µm by 4 µm units, two each), so n2's source sits near UT·ln 4 above ground and gm of n1 times R_bias holds near ln(4)/n over process and temperature. R_bias is `bias_rtrim`, a `res_high_po` chain of a fixed part and four binary segments, drawn in the material of R_IN and R_DAC so that Gm·R_P holds. Each segment is shorted while its `gm_trim` bit is high, so R_bias falls from about 223 kΩ at code 0 to 179 kΩ at code 15 and Gm rises with the code, in uneven but monotonic steps. A pfet MOS capacitor on `vbp` is the stability capacitor. The start-up is an inverter (ns, with a weak pull-up of four 0.42 µm by 10 µm pfets in series, gates on `vbn`) whose output turns on the injector nk from `vbp` to `vbn` while `vbn` is low. Once the core runs, the pull-up still draws a small current, which the supply current below includes.
+`bias` is a constant-gm reference in weak inversion. The reference device n1 (one 10 µm by 2 µm nfet unit, diode-connected) and n2 (four units, over R_bias) carry equal currents through the pfet mirror p1 and p2 (4 µm by 4 µm units, two each), so n2's source sits near UT·ln 4 above ground and gm of n1 times R_bias holds near ln(4)/n over process and temperature. R_bias is `bias_rtrim`, a `res_high_po` chain of a fixed part and four binary segments, drawn in the material of R_IN and R_DAC so that Gm·R_P holds. Each segment is shorted while its `gm_trim` bit is high, so R_bias falls from about 223 kΩ at code 0 to 179 kΩ at code 15 and Gm rises with the code, in uneven but monotonic steps. A pfet MOS capacitor on `vbp` is the stability capacitor. The start-up is an inverter (ns, with a weak pull-up of one 0.42 µm by 20 µm pfet, gate on `vbn`) whose output turns on the injector nk from `vbp` to `vbn` while `vbn` is low. Once the core runs, the pull-up still draws about 120 nA, which the supply current below includes. A second pfet of the same size beside it is held off and only makes the cell's pair. The pull-up was four 0.42 µm by 10 µm pfets in series, and on a supply ramp of 1 µs the model drove their inner nodes to −4 V: its quasi-static charge partition takes the forming channel's charge from nodes that carry only their junctions, which the rail check of every bench refuses as a result. One device has no inner node, and its drain `su` carries the gate of nk.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -267,23 +278,23 @@ The OTA sets its input pair's current from these gates, so that its Gm follows 1
 
 The layout is 84.64 µm by 31.28 µm (2,647.5 µm²): the pfet cells along the top, the nfets and R_bias along the bottom, every net on a metal4 trunk over the cells, inside a p-tap ring.
 
-The datasheet is `cace/bias.yaml`. The figures below are from the `make cace` run at the desk on the netlists of this release (CACE 2.13.0, ngspice 45, run folder `RUN_2026-12-22_00-25-16`), at 1.8 V and code 8 unless the row says otherwise, over tt, ss, ff, sf and fs at −40, 27 and 125 °C, with the temperature correction applied.
+The datasheet is `cace/bias.yaml`. The figures below are from the `make cace` run at the desk on the netlists of this release (CACE 2.13.0, ngspice 45, run folder `RUN_2026-12-22_17-26-47`), at 1.8 V and code 8 unless the row says otherwise, over tt, ss, ff, sf and fs at −40, 27 and 125 °C, with the temperature correction applied.
 
 | Figure | tt 27 °C | Range | Limit |
 |---|---|---|---|
 | gm(n1)·R_bias, code 0 | 1.1173 | 1.0880 to 1.1389 (−2.6 % to +1.9 %) | ±5 % of tt 27 °C |
-| gm(n1)·R_bias, code 8 | 1.1158 | 1.0861 to 1.1380 (−2.7 % to +2.0 %) | ±5 % of tt 27 °C |
+| gm(n1)·R_bias, code 8 | 1.1158 | 1.0861 to 1.1379 (−2.7 % to +2.0 %) | ±5 % of tt 27 °C |
 | gm(n1)·R_bias, code 15 | 1.1143 | 1.0843 to 1.1368 (−2.7 % to +2.0 %) | ±5 % of tt 27 °C |
 | I(n1), code 0 | 210.8 nA | 163.8 to 273.8 nA | |
 | I(n1), code 8 | 236.8 nA | 184.4 to 307.2 nA | |
 | I(n1), code 15 | 264.3 nA | 206.4 to 341.6 nA | |
-| Supply current | 0.531 µA | 0.405 to 0.724 µA | at most 3 µA |
-| Supply current at 1.62 V, 1.98 V | 0.482, 0.601 µA | 0.363 to 0.804 µA | |
-| Change of supply current, 1.62 V to 1.98 V | 0.119 µA | 0.091 to 0.155 µA | |
-| Start-up, supply ramp of 1 µs from 0 V | 6.60 µs | 4.84 to 9.72 µs | starts |
-| Start-up, supply ramp of 1 ms from 0 V | 953 µs | 940 to 963 µs | starts |
+| Supply current | 0.593 µA | 0.439 to 0.839 µA | at most 3 µA |
+| Supply current at 1.62 V, 1.98 V | 0.505, 0.723 µA | 0.372 to 1.000 µA | |
+| Change of supply current, 1.62 V to 1.98 V | 0.218 µA | 0.163 to 0.288 µA | |
+| Start-up, supply ramp of 1 µs from 0 V | 3.96 µs | 3.08 to 4.74 µs | starts |
+| Start-up, supply ramp of 1 ms from 0 V | 956 µs | 942 to 965 µs | starts |
 
-The start-up time is when I(n1) enters and stays within 1 % of its operating point. With the slow ramp the current follows the supply, so the time mostly measures the ramp. The weak-inversion expression of the thesis "A power-efficient Delta-Sigma ADC with a passive input stage for audio applications", Section 4.3.1, Equation 4.4, gives ln(4)/n = 0.990 for n = 1.4, and the test `test_bias.py` requires the simulated 1.1158 within a factor of 0.7 to 1.4 of it. Without the start-up devices the core stays dead at tt 27 °C from a zero initial condition, which the test applies as a patch to a copy of the schematic (`tests/faults/bias_no_startup.patch`).
+The start-up time is when I(n1) enters and stays within 1 % of its operating point, from a transient in which every node starts at 0 V. The bench sets no node guess, because under `uic` ngspice takes a `.nodeset` as the initial value, which gave earlier runs a start from `vbn` at 0.5 V. With the slow ramp the current follows the supply, so the time mostly measures the ramp. The weak-inversion expression of the thesis "A power-efficient Delta-Sigma ADC with a passive input stage for audio applications", Section 4.3.1, Equation 4.4, gives ln(4)/n = 0.990 for n = 1.4, and the test `test_bias.py` requires the simulated 1.1158 within a factor of 0.7 to 1.4 of it. Without the start-up devices the core stays dead at tt 27 °C from a zero initial condition, which the test applies as a patch to a copy of the schematic (`tests/faults/bias_no_startup.patch`).
 
 ### OTA
 
@@ -300,7 +311,7 @@ The pair's current does not follow the input common mode. A replica of the pair 
 
 The layout is 89.24 µm by 94.18 µm (8,404.6 µm², `make layouts`): the nfet cells in the left column, the folded `ota_rx` with `ota_rtail` and `ota_ncap` at the bottom of the right column, and the n-well cells together above them, inside one p-tap ring. To save area, the cells `ota_load`, `ota_cmp`, `ota_pb`, `ota_pdi` and `ota_ncap` have no dummy units, which weakens the edge matching of the loads and the feeds.
 
-The datasheet is `cace/ota.yaml`, run by `make check`, with four templates in `cace/templates/`: `ota_dc.sch`, `ota_tail.sch` and `ota_cmfb.sch` (the two loops broken in `.ac`, from copies of the netlist that `benches/loopbreak.py` writes from `cace/ota_tail.loopbreak` and `cace/ota_cmfb.loopbreak`) and `ota_noise.sch`. `ota_dc.sch` walks one DC sweep from the operating point at code 8 for Gm, HD3 and the output resistance about rest, and then runs one transient from the operating point at rest, with a hold of 100 µs before each reading, for Gm at both ends of the input common-mode range, the output resistance and output common mode with the outputs 200 mV and 400 mV apart each way, and Gm at codes 15 and 0. The transient is there because under the compatibility mode that CACE writes into its run folders (`ngbehavior=hsa`) ngspice's DC sweeps and fresh operating points at cold corners land on a second solution of the circuit's equations, with the tail node at −0.72 V, `dr` at the rail and mA flowing round the `res_xhigh_po` strips of `ota_rx`, while a transient follows the circuit's own point. Every bench includes the bias block at code 8 and the loop filter's load (R2 = 40.8 MΩ and C2 = 474 fF floating, C3,D = 574 fF from each output to its input), and the loop benches feed the inputs through R_IN and R_DAC in parallel with C1 across them. The noise bench refers the OTA's differential input noise to the modulator input with the sizing study's transfer 2·(1 + s·τ1)/(1 + s·τ2), τ1 = (C1 + C3)·R_P and τ2 = C3/Gm, and splits it into a white part (the density at 1 MHz over the band) and the rest. The figures below are from the CACE run `RUN_2026-12-22_06-39-50` of `make cace` at the desk (CACE 2.13.0, ngspice 45, six jobs), over tt, ss, ff, sf and fs at −40, 27 and 125 °C with the temperature correction applied, at code 8 and an input common mode of 0.9 V unless the row says otherwise. Two results miss their limits and are listed in `signoff/pending`: the thermal noise (`miss:cace:ota:noise_thermal`) and the output common mode over the swing (`miss:cace:ota:vocm_swing`).
+The datasheet is `cace/ota.yaml`, run by `make check`, with four templates in `cace/templates/`: `ota_dc.sch`, `ota_tail.sch` and `ota_cmfb.sch` (the two loops broken in `.ac`, from copies of the netlist that `benches/loopbreak.py` writes from `cace/ota_tail.loopbreak` and `cace/ota_cmfb.loopbreak`) and `ota_noise.sch`. `ota_dc.sch` walks one DC sweep from the operating point at code 8 for Gm, HD3 and the output resistance about rest, and then runs one transient from the operating point at rest, with a hold of 100 µs before each reading, for Gm at both ends of the input common-mode range, the output resistance and output common mode with the outputs 200 mV and 400 mV apart each way, and Gm at codes 15 and 0. The transient is there because under the compatibility mode that CACE writes into its run folders (`ngbehavior=hsa`) ngspice's DC sweeps and fresh operating points at cold corners land on a second solution of the circuit's equations, with the tail node at −0.72 V, `dr` at the rail and mA flowing round the `res_xhigh_po` strips of `ota_rx`, while a transient follows the circuit's own point. Every bench includes the bias block at code 8 and the loop filter's load (R2 = 40.8 MΩ and C2 = 474 fF floating, C3,D = 574 fF from each output to its input), and the loop benches feed the inputs through R_IN and R_DAC in parallel with C1 across them. The noise bench refers the OTA's differential input noise to the modulator input with the sizing study's transfer 2·(1 + s·τ1)/(1 + s·τ2), τ1 = (C1 + C3)·R_P and τ2 = C3/Gm, and splits it into a white part (the density at 1 MHz over the band) and the rest. The figures below are from the CACE run `RUN_2026-12-22_17-28-28` of `make cace` at the desk (CACE 2.13.0, ngspice 45, four jobs), over tt, ss, ff, sf and fs at −40, 27 and 125 °C with the temperature correction applied, at code 8 and an input common mode of 0.9 V unless the row says otherwise. Two results miss their limits and are listed in `signoff/pending`: the thermal noise (`miss:cace:ota:noise_thermal`) and the output common mode over the swing (`miss:cace:ota:vocm_swing`).
 
 | Figure | tt 27 °C | Range | Limit |
 |---|---|---|---|
@@ -312,7 +323,7 @@ The datasheet is `cace/ota.yaml`, run by `make check`, with four templates in `c
 | Output common mode over ±200 mV a side, farthest from 0.9 V | 0.873 V | 0.741 to 0.998 V | 0.85 to 0.95 V (missed) |
 | Output resistance of each side, over ±200 mV a side | 1,254 MΩ | 647 to 1,986 MΩ | at least 408 MΩ |
 | Output resistance of each side, about rest | 1,982 MΩ | 1,059 to 2,210 MΩ | at least 408 MΩ |
-| HD3 at 10 mV peak | −98.2 dBc | −112.0 to −90.8 dBc | below −70 dBc at tt 27 °C |
+| HD3 at 10 mV peak | −98.2 dBc | −114.4 to −90.8 dBc | below −70 dBc at tt 27 °C |
 | HD3 with the tail resistors shorted | −64.7 dBc | −69.7 to −61.2 dBc | above HD3 with them |
 | Supply current of the OTA and its CMFB | 1.72 µA | 1.33 to 2.23 µA | at most 6 µA at tt 27 °C |
 | Replica loop, phase margin and unity gain | 88.4°, 391 kHz | 81.5° to 104.0°, 271 to 439 kHz | at least 60° |
@@ -329,6 +340,47 @@ The thermal part of the noise misses the plan's budget of 98 dB: at 1 MHz the in
     python -m benches.ota_curve --corner ss_hot --out build/ota_curve_ss_hot.txt
 
 writes the large-signal curve of the extracted OTA with its bias (from the last `signoff` run, `build/signoff/bamres/netlists/`) at a corner of the specification, the output short-circuit current against a differential input from −50 to +50 mV in 0.5 mV steps, for the behavioural loop. It fails with one line where the simulation fails or the curve is not monotonic.
+
+### Comparator
+
+`comparator` is a StrongARM latch that decides on every rising edge of `clk`, followed by two inverters and a NOR SR latch. q is high after a decision with `inp` above `inn`, and q and qb each drive the retiming flip-flop of one DAC side. The input pair is eight 2 µm by 0.3 µm units a side on a clocked tail of two 0.42 µm by 0.6 µm nfets, which holds the pair near weak inversion, and each integration node carries an nfet gate of 4 µm by 0.3 µm as a capacitor (`cmp_nin`, `cmp_tail`). Both raise the integration node's capacitance to about 17 fF and lower the input pair's I/gm, which brings the input-referred noise under a tenth of the study's `vy` step at the cost of a slower integration. The inverters stay in the same state while the latch precharges, so both latch outputs see the same load whatever the SR latch holds. Without them the state-dependent gate capacitance of a NAND latch on the outputs moved the trip point by more than 3 mV in a first version.
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground |
+| `inp`, `inn` | input | `vy` of the two sides, common mode about 0.9 V |
+| `clk` | input | 20.48 MHz, decides on the rising edge |
+| `q`, `qb` | output | decision and its complement, each to one flip-flop of the DAC |
+
+The datasheet is `cace/comparator.yaml`, with three templates in `cace/templates/`. `comparator_tran.sch` loads each output with one `sky130_fd_sc_hd__dfxbp_1` and puts C2 across the inputs, and flips the sign of the input before each edge, from 10 mV down to 1 µV in decades. It times each decision from the clock edge to the later of q and qb at mid-rail, integrates the input sources' current while the clock is high for the kickback, and averages the supply current. ngspice resolves no input much below 1 µV, because both outputs then stay at the metastable point within its tolerances, so the regeneration time constant is the slope of the delay against ln(1/v) over 100 µV, 10 µV and 1 µV, and the delays at 10 nV, 1 nV and the smallest input that must be resolved follow from it.
+
+That smallest input comes from the DR row. A decision still open at the retiming edge can leave both flip-flops with one value, and the DAC then gives zero for a period, an error of the full DAC step that bypasses the noise shaping (finding B2 of the plan's review). At a rate r of such periods the error lies OSR/(2r) below full scale, which must be 10 dB under the DR row of 80 dB, so r ≤ 2.56·10⁻⁷. With `vy` gaussian of the sizing study's rms at −6 dBFS (2.08 mV) the density at zero is 192 per volt, and r = 2·v_min·192 V⁻¹ gives v_min = 0.67 nV. The retiming edge is planned 4.0 ns after the clock edge, which leaves 1 ns of the study's 5 ns of excess loop delay to the flip-flop and the DAC inverter, and the flip-flop needs 0.6 ns of set-up (the largest entry of the kit's Liberty table of `dfxbp_1` at ss, −40 °C and 1.76 V), so the delay at v_min is held to 3.4 ns. `dac` and `clockgen` must measure both figures (`plan:block:dac`, `plan:block:clockgen`).
+
+`comparator_noise.sch` measures the input-referred noise by the fraction of ones against a DC input (the thesis, Section 4.4), over 200 decisions at 100 MHz at five inputs, fitted to a gaussian distribution function. ngspice adds no device noise in a transient, so the bench places sources sized from a device estimate: a random charge of kT/C_p on each integration node at the end of its precharge, and a white voltage of 4kT/gm over 5 GHz in series with each input gate. C_p comes from an `.ac` of the precharged node, and the integration gain A and time T from a noiseless decision at 1 mV, so that gm = A·C_p/T. The hand figure is kT/C_p·(4/A + 2/A²), and the fit must lie within a factor of 2 of it. The result is an estimate, held to a tenth of the study's largest change of `vy` in one clock period at −6 dBFS (5.36 mV). `comparator_offset.sch` finds the offset of 40 mismatch samples (seeds 1 to 40, the kit's `tt_mm` section) by bisection.
+
+The figures below are from the CACE run `RUN_2026-12-22_17-13-49` of `make cace` at the desk (CACE 2.13.0, ngspice 45, six jobs) on the netlist of this release, over tt, ss and ff at −40, 27 and 125 °C for the decision figures, and at tt 27 °C, ss 125 °C and ff −40 °C for the noise.
+
+| Figure | tt 27 °C | Range | Limit |
+|---|---|---|---|
+| Decision delay at 10 mV, 1 mV | 1.274, 1.384 ns | 0.967 to 1.746, 1.046 to 1.902 ns | |
+| Decision delay at 100 µV, 10 µV | 1.490, 1.599 ns | 1.115 to 2.055, 1.196 to 2.190 ns | |
+| Decision delay at 10 nV, 1 nV (from the fit) | 1.911, 2.016 ns | 1.435 to 2.629, 1.515 to 2.859 ns | |
+| Regeneration time constant | 45.7 ps | 29.8 to 100.0 ps | |
+| Decision delay at v_min = 0.67 nV | 2.035 ns | 1.529 to 2.899 ns (ss −40 °C) | at most 3.4 ns |
+| Kickback, common, at 10 mV and 10 µV | −17.7 fC | −20.6 to −15.4 fC | |
+| Kickback, differential, at 10 mV | 0.104 fC | 0.102 to 0.106 fC | at most 2 fC |
+| Kickback, differential, at 10 µV | 0.0001 fC | 0.00005 to 0.00015 fC | at most 2 fC |
+| Supply current at 20.48 MHz | 2.47 µA | 2.30 to 2.78 µA | at most 8 µA at tt, held everywhere |
+| Input-referred noise, estimate | 264 µV (hand 309 µV) | 304 µV at ss 125 °C (hand 382 µV), 169 µV at ff −40 °C (hand 262 µV) | at most 536 µV, within 0.5 to 2 of the hand figure |
+| Offset sigma and mean, 40 samples at tt 27 °C | 5.03 mV, −0.74 mV | | printed |
+
+The kick is the charge that the comparator puts on `vy`, negative when it draws charge from it. The differential part stays small because both integration nodes fall to ground in every decision. In a loop of 512 times oversampling the offset acts at the comparator, after the loop filter's gain, so the datasheet only prints it.
+
+ngspice resolves smaller inputs from a clean operating point than after a decision of the other sign: one decision from the operating point at tt 27 °C took 1.754 ns at 1 nV and 1.521 ns at 1 µV, in a deck of the desk with the template's tolerances. Below about 10 nV those delays grow by less than τ·ln(10) a decade, which the solver's tolerances explain, so the datasheet takes the fitted time constant, which gives 2.016 ns at 1 nV and errs on the long side.
+
+The layout is 30.36 µm by 46.92 µm (1,424.5 µm², `make layouts`): `cmp_nin` along the bottom, `cmp_nlat` and `cmp_nx` above it, and the n-well cells `cmp_px` with `cmp_plat` over it and `cmp_ppre` beside them on top, with `cmp_tail` under `cmp_ppre` so that `clk` stays short, inside one p-tap ring. `inp` and `inn` rise in equal stacks over the pair to metal4, and p and r, on and op, and q and qb are routed in pairs of equal length on the same layers. The block's own wiring adds about the same to each side (7.1 and 6.8 fF to p and r, 4.9 and 5.1 fF to on and op), but inside `cmp_nin` the integration node p carries 23.9 fF against 18.9 fF on r in the extraction of a desk `signoff` run, so the extracted comparator has a systematic offset that the schematic datasheet does not see. `cmp_nx` and `cmp_plat` are drawn in one row, because `mos_pair` refuses their two-row patterns, whose channels would join two nets (see Transistor pair).
+
+`benches/tests/test_comparator.py` compares the fitted time constant at tt 27 °C with C/gm of the cross-coupled pair at its metastable point (29.7 ps from gm = 182 µS and C = 5.4 fF against 45.7 ps, a ratio of 1.54; the nodes p and r under the nfets add to the fitted figure), v_min with the derivation above, the delay at 10 mV with one decision from the operating point (1.312 ns against 1.274 ns), and the common kick with the step that it leaves on 10 pF in series with each input (−18.9 fC against −17.7 fC).
 
 ## Sizing study
 
