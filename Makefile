@@ -28,6 +28,7 @@ APT_PACKAGES := patch rsync tcllib
 VENV := $(BUILD)/venv
 DATASHEETS := $(sort $(basename $(notdir $(wildcard cace/*.yaml))))
 CACE_JOBS ?= 2
+CACE_PARAMETERS ?= 4
 
 .PHONY: all deps views layouts symbols schematics test cace check-rings check signoff areas pending lock sizing clean
 
@@ -122,6 +123,8 @@ test: views schematics
 # so bias runs first in the sorted list. CACE exits non-zero when a result fails, which
 # a datasheet with a listed miss (miss:cace:NAME:RESULT in signoff/pending) accepts once
 # benches/cace_check.py has passed every other result and found each listed one failing.
+# Parameters run side by side, and CACE's job count still holds the ngspice runs to
+# CACE_JOBS, so a datasheet of single-run parameters keeps both cores busy.
 cace: schematics
 	@mkdir -p "$$HOME/.xschem"
 	@for name in $(DATASHEETS); do \
@@ -140,7 +143,7 @@ cace: schematics
 	    touch $$folder/start; \
 	    echo "cace: $$sheet on $(CACE_JOBS) jobs, log in $$folder/cace.log"; \
 	    PDK_ROOT=$(PDK_ROOT) PDK=$(KIT) $(VENV)/bin/cace $$sheet -s schematic -j $(CACE_JOBS) \
-	        --parallel-parameters 1 --no-progress-bar --run-path "$$(cd $$folder && pwd)" \
+	        --parallel-parameters $(CACE_PARAMETERS) --no-progress-bar --run-path "$$(cd $$folder && pwd)" \
 	        >$$folder/cace.log 2>&1; \
 	    status=$$?; \
 	    [ $$status = 0 ] || { tail -n 30 $$folder/cace.log; echo "cace: $$sheet: cace exited with status $$status" >&2; }; \
