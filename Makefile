@@ -110,10 +110,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(CE
 $(BUILD)/xschem-cases/%.spice: tests/cases/xschem/%.sch $(wildcard tests/cases/xschem/*.sym) $(CELL_SYMBOLS) $(XSCHEMRC) xschem/netlist.sh
 	@$(call netlist,$<,$@)
 
-# Unit tests, then the sizing study's tests
+# Unit tests, then the sizing study's tests. The tcltest suites run beside
+# pytest on the second core, and their log is printed when both have ended.
 test: views schematics
-	@tclsh tests/run.tcl
-	@PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/python -m pytest -v -p no:cacheprovider sizing/tests benches/tests
+	@tclsh tests/run.tcl >$(BUILD)/tcltest.log 2>&1 & tcl=$$!; \
+	PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/python -m pytest -v -p no:cacheprovider sizing/tests benches/tests; \
+	status=$$?; wait $$tcl; tcl_status=$$?; cat $(BUILD)/tcltest.log; \
+	echo "test: tcltest exit $$tcl_status, pytest exit $$status"; [ $$status = 0 ] && [ $$tcl_status = 0 ]
 
 # CACE datasheets of the blocks, each on its own netlists and run path.
 # The templates include the DUT netlist of their temperature from build/cace/NAME/dut,

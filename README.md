@@ -399,7 +399,7 @@ The figures are those of an ideal model with the ngspice noise of single devices
 
 `make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, one reads the built GDS files with KLayout from the venv, and some run ngspice on the kit's combined library, one thread each, in folders under `build/test-ngspice`. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
 
-`make test` then runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files (with listed misses and relative limits), the bias against its hand calculation, that the bias stays dead without its start-up devices, the loop break of `benches/loopbreak.py`, the OTA curve command against wrong inputs and its Gm against a hand calculation, and the OTA datasheet's noise transfer against the sizing study, its Gm and HD3 against a plain DC sweep, and its output resistance and output common mode over the swing against a DC sweep of the outputs apart.
+At the same time, on the second core, `make test` runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files (with listed misses and relative limits), the bias against its hand calculation, that the bias stays dead without its start-up devices, the loop break of `benches/loopbreak.py`, the OTA curve command against wrong inputs and its Gm against a hand calculation, and the OTA datasheet's noise transfer against the sizing study, its Gm and HD3 against a plain DC sweep, and its output resistance and output common mode over the swing against a DC sweep of the outputs apart.
 
 A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`. It passes while its case fails and prints the miss, and it fails once its case passes, so that you drop the row.
 
