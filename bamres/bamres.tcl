@@ -139,12 +139,15 @@ proc bamres::check_kit {kit} {
 
 # Netlist writer
 
-proc bamres::netlist_text {name ports devices {source {}}} {
+proc bamres::netlist_text {name ports devices {source {}} {notes {}}} {
     set lines {}
     if {$source ne ""} {
         lappend lines "* $name, written by bamres from $source"
     } else {
         lappend lines "* $name, written by bamres"
+    }
+    foreach note $notes {
+        lappend lines "* $note"
     }
     lappend lines [wrap_line ".subckt $name [join $ports]"]
     foreach device $devices {
@@ -240,6 +243,14 @@ proc bamres::place {plan halo {keepouts {}}} {
             lappend rings [list $kind [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]]
         }
     }
+    if {[dict exists $plan instances]} {
+        set instances {}
+        foreach instance [dict get $plan instances] {
+            lassign $instance name cell x y
+            lappend instances [lreplace $instance 2 3 [expr {$x + $dx}] [expr {$y + $dy}]]
+        }
+        dict set plan instances $instances
+    }
     dict set plan labels $labels
     dict set plan units $units
     dict set plan rings $rings
@@ -286,5 +297,6 @@ source [file join [file dirname [info script]] cap_trim.tcl]
 source [file join [file dirname [info script]] ring.tcl]
 source [file join [file dirname [info script]] mos_pair.tcl]
 source [file join [file dirname [info script]] abut.tcl]
+source [file join [file dirname [info script]] kit.tcl]
 source [file join [file dirname [info script]] block.tcl]
 source [file join [file dirname [info script]] magic.tcl]

@@ -4,14 +4,25 @@ namespace eval bamres::block {
     variable metals {metal1 metal2 metal3 metal4}
     variable cuts {via1 via2 via3}
     variable min_width {metal1 140 metal2 140 metal3 300 metal4 300}
-    variable min_space {metal1 140 metal2 140 metal3 300 metal4 300}
+    variable min_space {locali 170 metal1 140 metal2 140 metal3 300 metal4 300}
 
     # Via stack pads as width and height on each metal, and the cut between
     # each metal and the next. The metal3 and metal4 pads are large enough
     # for the minimum area of 0.24 um2 with no wire attached.
     variable pads {metal1 {260 320} metal2 {370 280} metal3 {400 600} metal4 {600 400}}
-    variable cut_size {via1 260 via2 280 via3 320}
+    variable cut_size {mcon 170 via1 260 via2 280 via3 320}
     variable halo 670
+
+    # A stack on a pin of a kit cell may start on li1, whose mcon carries
+    # its own li and lies wholly on the pin
+    variable layers {locali metal1 metal2 metal3 metal4}
+    variable cut_above {locali mcon metal1 via1 metal2 via2 metal3 via3}
+
+    # Wells of kit cells keep these distances from the wells of other parts
+    # (nwell.2a, nwell.7), and every kit cell but a tap lies within
+    # tap_reach of a tap in its row
+    variable well_space {nwell 1270 dnwell 4500}
+    variable tap_reach 15000
 
     # Wires of trunk routes on metal3 and metal4
     variable wire_width 400
@@ -34,7 +45,9 @@ proc bamres::block::create {cell ports {folder cells}} {
     if {[llength [lsort -unique $ports]] != [llength $ports]} {
         bamres::fail "$cell: port names repeat"
     }
-    return [dict create cell $cell ports $ports folder $folder parts {} routes {} labels {} \
+    set kit sky130A
+    if {[info exists ::env(BAMRES_KIT)]} {set kit $::env(BAMRES_KIT)}
+    return [dict create cell $cell ports $ports folder $folder kit $kit parts {} routes {} labels {} \
             landed {} ring {} margins {0 0}]
 }
 
@@ -67,20 +80,7 @@ proc bamres::block::check_layer {cell layer} {
 proc bamres::block::add {block_name name cell nets x y} {
     upvar 1 $block_name block
     set block_cell [dict get $block cell]
-
-    # Check the name and the position
-    check_name $block_cell part $name
-    if {$name eq "ring" || [dict exists $block parts $name]} {
-        bamres::fail "$block_cell: part name '$name' is taken"
-    }
-    if {[dict get $block ring] ne ""} {
-        bamres::fail "$block_cell: $name is placed after the ring"
-    }
-    check_point $block_cell "$name at" $x $y
-    if {![bamres::on_grid $x $y]} {
-        bamres::fail "$block_cell: $name at ([bamres::um $x], [bamres::um $y]) um is off the\
-                [bamres::um $::bamres::grid_x] um by [bamres::um $::bamres::grid_y] um grid"
-    }
+    check_place $block $name $x $y
 
     # Plan the cell from its parameter file
     set folder [dict get $block folder]
@@ -99,16 +99,9 @@ proc bamres::block::add {block_name name cell nets x y} {
         check_name $block_cell net $net
     }
 
-    # Refuse an outline that overlaps another
     lassign [dict get $plan bbox] bx0 by0 bx1 by1
     set outline [list [expr {$x + $bx0}] [expr {$y + $by0}] [expr {$x + $bx1}] [expr {$y + $by1}]]
-    dict for {other part} [dict get $block parts] {
-        lassign [dict get $part outline] ox0 oy0 ox1 oy1
-        lassign $outline ax0 ay0 ax1 ay1
-        if {$ax0 < $ox1 && $ox0 < $ax1 && $ay0 < $oy1 && $oy0 < $ay1} {
-            bamres::fail "$block_cell: $name overlaps $other"
-        }
-    }
+    check_overlap $block $name $outline
 
     # Move the plan and name its nets after the block
     set shapes [bamres::shift [dict get $plan shapes] $x $y]
@@ -136,11 +129,234 @@ proc bamres::block::add {block_name name cell nets x y} {
         lassign $box a b c d
         lappend rings [list $kind [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]]
     }
-    set part [dict create cell $cell outline $outline shapes $shapes labels $labels ports $ports \
+    set part [dict create cell $cell kind cell outline $outline shapes $shapes labels $labels ports $ports \
             nets $map devices $devices rings $rings]
     dict set part metal [metal_of $shapes]
+    check_wells $block $name $part
     dict set block parts $name $part
     return $outline
+}
+
+# Check a new part's name and position
+proc bamres::block::check_place {block name x y} {
+    set block_cell [dict get $block cell]
+    check_name $block_cell part $name
+    if {$name eq "ring" || [dict exists $block parts $name]} {
+        bamres::fail "$block_cell: part name '$name' is taken"
+    }
+    if {[dict get $block ring] ne ""} {
+        bamres::fail "$block_cell: $name is placed after the ring"
+    }
+    check_point $block_cell "$name at" $x $y
+    if {![bamres::on_grid $x $y]} {
+        bamres::fail "$block_cell: $name at ([bamres::um $x], [bamres::um $y]) um is off the\
+                [bamres::um $::bamres::grid_x] um by [bamres::um $::bamres::grid_y] um grid"
+    }
+}
+
+# Refuse an outline that overlaps another
+proc bamres::block::check_overlap {block name outline} {
+    lassign $outline ax0 ay0 ax1 ay1
+    dict for {other part} [dict get $block parts] {
+        lassign [dict get $part outline] ox0 oy0 ox1 oy1
+        if {$ax0 < $ox1 && $ox0 < $ax1 && $ay0 < $oy1 && $oy0 < $ay1} {
+            bamres::fail "[dict get $block cell]: $name overlaps $other"
+        }
+    }
+}
+
+proc bamres::block::is_kit {part} {
+    return [expr {[dict exists $part kind] && [dict get $part kind] eq "kit"}]
+}
+
+# Wells of a part, as layer, box and the net on the well where it is known
+proc bamres::block::wells_of {part} {
+    if {[is_kit $part]} {
+        set wells {}
+        foreach well [dict get $part wells] {
+            lassign $well layer a b c d pin
+            lappend wells [list $layer $a $b $c $d [expr {$pin eq "" ? "" : [dict get $part nets $pin]}]]
+        }
+        return $wells
+    }
+    set wells {}
+    foreach shape [dict get $part shapes] {
+        if {[lindex $shape 0] in {nwell dnwell}} {
+            lappend wells [list {*}$shape {}]
+        }
+    }
+    return $wells
+}
+
+# Refuse a kit cell's n-well near the wells of BAMRES cells. Two kit cells
+# whose n-wells touch share one well, which must then carry one net. The
+# n-wells of kit cells apart are checked when the block is finished,
+# because a tap placed later can fill the gap between them.
+proc bamres::block::check_wells {block name part} {
+    variable well_space
+    set block_cell [dict get $block cell]
+    set new_wells [wells_of $part]
+    dict for {other other_part} [dict get $block parts] {
+        if {![is_kit $part] && ![is_kit $other_part]} continue
+        foreach well $new_wells {
+            foreach other_well [wells_of $other_part] {
+                lassign $well layer a b c d net
+                lassign $other_well other_layer oa ob oc od other_net
+                if {"nwell" ni [list $layer $other_layer] || ![dict exists $well_space $layer]
+                        || ![dict exists $well_space $other_layer]} continue
+                set kind [expr {$layer eq "dnwell" || $other_layer eq "dnwell" ? "dnwell" : "nwell"}]
+                set distance [gap [list $a $b $c $d] [list $oa $ob $oc $od]]
+                if {[is_kit $part] && [is_kit $other_part]} {
+                    if {$distance == 0 && $net ne $other_net} {
+                        bamres::fail "$block_cell: the n-well of $name on $net joins that of $other on $other_net"
+                    }
+                    continue
+                }
+                if {$distance < [dict get $well_space $kind]} {
+                    set what [expr {$kind eq "dnwell" ? "n-well and deep n-well" : "n-wells"}]
+                    bamres::fail "$block_cell: the $what of $name and $other come within\
+                            [bamres::um [dict get $well_space $kind]] um of each other"
+                }
+            }
+        }
+    }
+}
+
+# Place a standard cell of the kit by its name, with the lower left corner
+# of its outline at x, y (nm, on the grid). pins holds the block's net on
+# each pin of the cell, as {A in X out VGND vss ...}. mirror is x (left to
+# right), y (upside down, for a row that shares the rail below it) or xy.
+proc bamres::block::kitcell {block_name name cell pins x y {mirror {}}} {
+    upvar 1 $block_name block
+    set block_cell [dict get $block cell]
+    check_place $block $name $x $y
+    if {$mirror ni {{} x y xy}} {
+        bamres::fail "$block_cell: $name is mirrored '$mirror', not x, y or xy"
+    }
+
+    # Read the cell and its site from the kit
+    set kit [bamres::check_kit [dict get $block kit]]
+    set macro [bamres::kit::macro $kit $cell]
+    lassign [bamres::kit::site $kit] site_width site_height
+    if {$site_width % $::bamres::grid_x != 0 || $site_height % $::bamres::grid_y != 0} {
+        bamres::fail "$block_cell: the kit's site $::bamres::kit::site is off the grid"
+    }
+    set size [dict get $macro size]
+    lassign $size width height
+    if {[dict get $macro site] ne $::bamres::kit::site || $height != $site_height || $width % $site_width != 0} {
+        bamres::fail "$block_cell: $cell is not a one-row cell of site $::bamres::kit::site"
+    }
+
+    # Check that every pin has one net, and that the supplies are ports
+    set names [dict get $macro ports]
+    if {[catch {dict size $pins} count] || 2 * $count != [llength $pins]} {
+        bamres::fail "$block_cell: the pins of $name must be pin and net pairs, each pin once"
+    }
+    dict for {pin net} $pins {
+        if {$pin ni $names} {
+            bamres::fail "$block_cell: $cell has no pin '$pin' (pins: [join $names])"
+        }
+        check_name $block_cell net $net
+    }
+    foreach pin $names {
+        if {![dict exists $pins $pin]} {
+            bamres::fail "$block_cell: $name leaves pin $pin of $cell without a net"
+        }
+    }
+    set supplies {power {} ground {}}
+    foreach pin $names {
+        set use [string tolower [dict get $macro pins $pin use]]
+        if {$use ni {power ground}} continue
+        set net [dict get $pins $pin]
+        set prefix [expr {$use eq "power" ? "vdd" : "vss"}]
+        if {$net ni [dict get $block ports] || ![string match $prefix* $net]} {
+            bamres::fail "$block_cell: $name has $net on its $use pin $pin, which takes a $prefix port of the block"
+        }
+        dict lappend supplies $use $net
+    }
+    foreach use {power ground} {
+        set nets [lsort -unique [dict get $supplies $use]]
+        if {[llength $nets] > 1} {
+            bamres::fail "$block_cell: $name has [join $nets { and }] on its $use pins, which its row's\
+                    rails, well and tap join"
+        }
+    }
+
+    set outline [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+    check_overlap $block $name $outline
+
+    # Place the pin and obstruction rectangles, with the wells kept apart
+    set rects {}
+    set seeds {}
+    set wells {}
+    set pin_rects [dict create]
+    foreach pin $names {
+        dict set pin_rects $pin {}
+        foreach rect [dict get $macro pins $pin rects] {
+            set placed [bamres::kit::place_rect $rect $size $mirror $x $y]
+            if {[lindex $placed 0] in {nwell pwell}} {
+                lappend wells [list {*}$placed $pin]
+                continue
+            }
+            lappend rects $placed
+            lappend seeds $pin
+            dict lappend pin_rects $pin $placed
+        }
+    }
+    foreach rect [dict get $macro obs] {
+        set placed [bamres::kit::place_rect $rect $size $mirror $x $y]
+        if {[lindex $placed 0] in {nwell pwell}} {
+            lappend wells [list {*}$placed {}]
+            continue
+        }
+        lappend rects $placed
+        lappend seeds {}
+    }
+
+    # Name each connected group of metal after its pin. The li1 of a rail
+    # lies under the rail's metal1, to which the kit's own mcons join it.
+    set groups [connect $rects]
+    set named [dict create]
+    foreach rect $rects seed $seeds group $groups {
+        if {$seed ne ""} {
+            name_group $block_cell $cell named $group $seed
+        }
+    }
+    foreach rect $rects group $groups {
+        lassign $rect layer a b c d
+        if {$layer ne "locali"} continue
+        foreach rail $rects seed $seeds {
+            lassign $rail rail_layer ra rb rc rd
+            if {$seed ne "" && $rail_layer eq "metal1" && $ra <= $a && $rb <= $b && $rc >= $c && $rd >= $d} {
+                name_group $block_cell $cell named $group $seed
+            }
+        }
+    }
+    set metal {}
+    foreach rect $rects group $groups {
+        lappend metal [list {*}$rect [expr {[dict exists $named $group] ? [dict get $named $group] : "obs$group"}]]
+    }
+
+    set ordered [lmap pin $names {dict get $pins $pin}]
+    set uses [dict create]
+    foreach pin $names {
+        dict set uses $pin [string tolower [dict get $macro pins $pin use]]
+    }
+    set part [dict create cell $cell kind kit outline $outline shapes {} labels {} ports $names nets $pins uses $uses \
+            devices [list [list X$name $ordered $cell {}]] rings {} metal $metal wells $wells pins $pin_rects \
+            tap [bamres::kit::is_tap $macro] mirror $mirror \
+            instance [list $name $cell $x $y $mirror $width $height [dict get $macro mag]]]
+    check_wells $block $name $part
+    dict set block parts $name $part
+    return $outline
+}
+
+proc bamres::block::name_group {block_cell cell named_name group pin} {
+    upvar 1 $named_name named
+    if {[dict exists $named $group] && [dict get $named $group] ne $pin} {
+        bamres::fail "$block_cell: the kit's LEF of $cell joins pins [dict get $named $group] and $pin"
+    }
+    dict set named $group $pin
 }
 
 # Metal and cut shapes of a list, each with the index of its connected group
@@ -165,7 +381,7 @@ proc bamres::block::metal_of {shapes} {
 # that it overlaps or shares an edge with, and a cut joins the metal above
 # and below that it overlaps. Returns a group index for each shape.
 proc bamres::block::connect {shapes} {
-    set links {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+    set links {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
     set n [llength $shapes]
     set parent {}
     for {set i 0} {$i < $n} {incr i} {lappend parent $i}
@@ -218,18 +434,24 @@ proc bamres::block::gap {a b} {
     return [expr {max($dx, $dy)}]
 }
 
-# Via stack between two metals, centred at x, y: a pad on every metal and
-# the cuts between them
+# Via stack between two metals, or from li1, centred at x, y: a pad on
+# every metal and the cuts between them
 proc bamres::block::stack {from to x y} {
-    variable metals
+    variable layers
     variable pads
     variable cut_size
-    set i [lsearch -exact $metals $from]
-    set j [lsearch -exact $metals $to]
+    variable cut_above
+    set i [lsearch -exact $layers $from]
+    set j [lsearch -exact $layers $to]
     if {$i > $j} {lassign [list $i $j] j i}
     set shapes {}
     for {set k $i} {$k <= $j} {incr k} {
-        set layer [lindex $metals $k]
+        set layer [lindex $layers $k]
+        if {$layer eq "locali"} {
+            set half [expr {[dict get $cut_size mcon] / 2}]
+            lappend shapes [list mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+            continue
+        }
         lassign [dict get $pads $layer] w h
 
         # Under metal4 the metal3 pad lies along it, so that a stack fits a
@@ -239,7 +461,7 @@ proc bamres::block::stack {from to x y} {
         }
         lappend shapes [list $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]]
         if {$k < $j} {
-            set cut via[expr {$k + 1}]
+            set cut [dict get $cut_above $layer]
             set half [expr {[dict get $cut_size $cut] / 2}]
             lappend shapes [list $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
         }
@@ -272,12 +494,55 @@ proc bamres::block::land {block_name net name port layer {x {}} {y {}}} {
     }
     set part [dict get $block parts $name]
     if {![dict exists $part nets $port]} {
+        if {[is_kit $part]} {
+            bamres::fail "$block_cell: $name has no pin '$port' (pins: [join [dict get $part ports]])"
+        }
         bamres::fail "$block_cell: $name has no port '$port' (ports: [join [dict get $part ports]])"
     }
     set actual [dict get $part nets $port]
     if {$actual ne $net} {
         bamres::fail "$block_cell: port $port of $name is on net $actual, not $net"
     }
+    if {[is_kit $part]} {
+        lassign [kit_stack $block_cell $part $name $port $layer $x $y] x y group shapes
+    } else {
+        lassign [cell_stack $block_cell $part $name $port $layer $x $y] x y group shapes
+    }
+
+    # Refuse a pad near other metal; only the port's group, and kit pins of
+    # the same net, may touch it. The mcon of a stack on li1 is its pad there.
+    foreach pad $shapes {
+        set kind [lindex $pad 0]
+        if {$kind eq "mcon"} {
+            set kind locali
+        } elseif {$kind ni $metals} {
+            continue
+        }
+        dict for {other other_part} [dict get $block parts] {
+            foreach shape [dict get $other_part metal] {
+                lassign $shape layer a b c d index
+                if {$layer ne $kind || ($other eq $name && $index eq $group)} continue
+                if {[is_kit $other_part] && [dict exists $other_part nets $index]
+                        && [dict get $other_part nets $index] eq $net} continue
+                set distance [gap [lrange $pad 1 4] [list $a $b $c $d]]
+                if {$distance < [dict get $min_space $kind]} {
+                    bamres::fail "$block_cell: the $kind pad of the stack on $port of $name at\
+                            ([bamres::um $x], [bamres::um $y]) um comes within [bamres::um [dict get $min_space $kind]] um of other $kind of $other"
+                }
+            }
+        }
+    }
+    add_route block $net land $name $shapes
+    set landed [dict get $block landed]
+    dict lappend landed $net [list $name $port]
+    dict set block landed $landed
+    return [list $x $y]
+}
+
+# Stack on a port of a BAMRES cell, from the metal under its label. Returns
+# the centre, the metal group of the port and the shapes.
+proc bamres::block::cell_stack {block_cell part name port layer x y} {
+    variable metals
 
     # Find the port's label and the metal group under it
     set found {}
@@ -337,28 +602,62 @@ proc bamres::block::land {block_name net name port layer {x {}} {y {}}} {
     if {$shapes eq ""} {
         bamres::fail "$block_cell: a stack to $layer at ([bamres::um $x], [bamres::um $y]) um is not on port $port of $name"
     }
+    return [list $x $y $group $shapes]
+}
 
-    # Refuse a pad near other metal; only the port's group may touch it
-    foreach pad $shapes {
-        set kind [lindex $pad 0]
-        if {$kind ni $metals} continue
-        dict for {other other_part} [dict get $block parts] {
-            foreach shape [dict get $other_part metal] {
-                lassign $shape layer a b c d index
-                if {$layer ne $kind || ($other eq $name && $index == $group)} continue
-                set distance [gap [lrange $pad 1 4] [list $a $b $c $d]]
-                if {$distance < [dict get $min_space $kind]} {
-                    bamres::fail "$block_cell: the $kind pad of the stack on $port of $name at\
-                            ([bamres::um $x], [bamres::um $y]) um comes within [bamres::um [dict get $min_space $kind]] um of other $kind of $other"
-                }
+# Stack on a pin of a kit cell, from li1 or metal1 of the pin. Without a
+# point it sits at the centre of the pin's largest rectangle on its highest
+# layer. Returns the centre, the pin's group and the shapes.
+proc bamres::block::kit_stack {block_cell part name pin layer x y} {
+    variable layers
+    set rects [dict get $part pins $pin]
+    if {[llength $rects] == 0} {
+        bamres::fail "$block_cell: pin $pin of $name is a well pin, which the row's tap ties, so it takes no stack"
+    }
+    set top [lsearch -exact $layers $layer]
+    set levels [lsort -integer -unique [lmap rect $rects {lsearch -exact $layers [lindex $rect 0]}]]
+    set lowest [lindex $layers [lindex $levels 0]]
+    if {$top <= [lindex $levels 0]} {
+        bamres::fail "$block_cell: pin $pin of $name is on $lowest, so a stack on it must rise above $lowest, not to $layer"
+    }
+    if {$x eq ""} {
+        set level [lindex [lmap level $levels {if {$level < $top} {set level} else continue}] end]
+        set largest {}
+        set area -1
+        foreach rect $rects {
+            lassign $rect kind a b c d
+            if {$kind ne [lindex $layers $level]} continue
+            if {($c - $a) * ($d - $b) > $area} {
+                set area [expr {($c - $a) * ($d - $b)}]
+                set largest $rect
+            }
+        }
+        lassign $largest kind a b c d
+        set x [expr {(($a + $c) / 10) * 5}]
+        set y [expr {(($b + $d) / 10) * 5}]
+    }
+    check_point $block_cell "stack on $pin of $name at" $x $y
+
+    # Start the stack on the highest layer of the pin whose rectangle holds
+    # its lowest cut wholly
+    set shapes {}
+    for {set k [expr {$top - 1}]} {$k >= 0 && $shapes eq ""} {incr k -1} {
+        set bottom [lindex $layers $k]
+        set candidate [stack $bottom $layer $x $y]
+        set cut [lsearch -inline -regexp $candidate {^(mcon|via[0-9]) }]
+        lassign $cut kind cx0 cy0 cx1 cy1
+        foreach rect $rects {
+            lassign $rect kind a b c d
+            if {$kind eq $bottom && $a <= $cx0 && $b <= $cy0 && $c >= $cx1 && $d >= $cy1} {
+                set shapes $candidate
+                break
             }
         }
     }
-    add_route block $net land $name $shapes
-    set landed [dict get $block landed]
-    dict lappend landed $net [list $name $port]
-    dict set block landed $landed
-    return [list $x $y]
+    if {$shapes eq ""} {
+        bamres::fail "$block_cell: a stack to $layer at ([bamres::um $x], [bamres::um $y]) um is not on pin $pin of $name"
+    }
+    return [list $x $y $pin $shapes]
 }
 
 # Via stack between two metals of the routing, centred at x, y
@@ -494,12 +793,18 @@ proc bamres::block::ring {block_name kind net pads} {
         bamres::fail "$block_cell: a ring needs parts inside it"
     }
 
-    # Collect the parts' outlines and shapes
+    # Collect the parts' outlines and shapes. The wells and rails of kit
+    # cells reach past their outlines.
     set outlines {}
     set contents {}
     dict for {name part} [dict get $block parts] {
         lappend outlines [list x {*}[dict get $part outline]]
         lappend contents {*}[dict get $part shapes]
+        if {[is_kit $part]} {
+            foreach shape [concat [dict get $part metal] [dict get $part wells]] {
+                lappend contents [lrange $shape 0 4]
+            }
+        }
     }
     lassign [bamres::extent $outlines] x0 y0 x1 y1
     set content [lrange [bamres::extent $contents] 0 3]
@@ -533,7 +838,7 @@ proc bamres::block::ring {block_name kind net pads} {
         lappend shapes {*}$pad_shapes
         lappend labels [list $net metal1 {*}$pad_box]
     }
-    set part [dict create cell ring outline $box shapes $shapes labels $labels ports [list $net] \
+    set part [dict create cell ring kind ring outline $box shapes $shapes labels $labels ports [list $net] \
             nets [dict create $net $net] devices {} rings [list [list $kind $content]]]
     dict set part metal [metal_of $shapes]
     dict set block parts ring $part
@@ -545,13 +850,14 @@ proc bamres::block::ring {block_name kind net pads} {
 # Margin of the block's outline on one axis, on the grid's pitch, for a
 # ring around parts from low to high whose shapes lie from inner_low to
 # inner_high. The ring may reach as far into the parts' halos as the
-# clearance to their shapes allows.
+# clearance to their shapes allows, and steps out where the shapes of kit
+# cells reach past their outlines.
 proc bamres::block::ring_margin {pitch low high inner_low inner_high} {
     variable halo
     variable ring_clearance
     set t [set ::bamres::device::tap_height]
     set inset [expr {min($inner_low - $low, $high - $inner_high) - $ring_clearance}]
-    return [bamres::snap_up [expr {$t + $halo - max(0, $inset)}] $pitch]
+    return [bamres::snap_up [expr {$t + $halo - $inset}] $pitch]
 }
 
 # Check the routing and return the block's placed plan: every port is
@@ -577,18 +883,29 @@ proc bamres::block::finish {block_name} {
         }
     }
 
-    # Collect the pins of every net, and check those that must be landed
+    set joins [check_kit_parts $block]
+
+    # Collect the pins of every net, and check those that must be landed.
+    # The wells of kit cells are tied by their taps, and a stack on a rail
+    # reaches every rail that abuts it.
     set pins [dict create]
     dict for {name part} $parts {
         dict for {port net} [dict get $part nets] {
+            if {[is_kit $part] && [llength [dict get $part pins $port]] == 0} continue
             dict lappend pins $net [list $name $port]
         }
     }
     set landed [dict get $block landed]
     dict for {net list} $pins {
         if {[llength $list] < 2 && $net ni [dict get $block ports]} continue
+        set reached {}
+        if {[dict exists $landed $net]} {
+            foreach pin [dict get $landed $net] {
+                lappend reached [join_root joins $pin]
+            }
+        }
         foreach pin $list {
-            if {![dict exists $landed $net] || $pin ni [dict get $landed $net]} {
+            if {[join_root joins $pin] ni $reached} {
                 bamres::fail "$cell: port [lindex $pin 1] of [lindex $pin 0] on net $net is not landed"
             }
         }
@@ -672,21 +989,182 @@ proc bamres::block::finish {block_name} {
         }
     }
 
-    # Gather the parts, the ring and the routing
+    # Gather the parts, the ring, the kit cells and the routing
     set shapes {}
     set devices {}
     set rings {}
+    set instances {}
     dict for {name part} $parts {
         lappend shapes {*}[dict get $part shapes]
         lappend devices {*}[dict get $part devices]
         lappend rings {*}[dict get $part rings]
+        if {[is_kit $part]} {
+            lappend instances [dict get $part instance]
+        }
     }
     foreach route $routes {
         lappend shapes [lrange $route 3 7]
     }
     set plan [dict create cell $cell primitive block shapes $shapes labels [dict get $block labels] \
-            ports [dict get $block ports] devices $devices units {} rings $rings extent $extent]
+            ports [dict get $block ports] devices $devices units {} rings $rings extent $extent \
+            instances $instances]
     return [bamres::place $plan 0]
+}
+
+# Root of a pin in the joins that check_kit_parts returns
+proc bamres::block::join_root {joins_name pin} {
+    upvar 1 $joins_name joins
+    while {[dict exists $joins $pin] && [dict get $joins $pin] ne $pin} {
+        set pin [dict get $joins $pin]
+    }
+    return $pin
+}
+
+# Check the kit cells of a block: their p-wells and ground rails lie on
+# the ring's net, metal of two cells keeps its spacing unless it joins one
+# net, and every cell but a tap has a tap of its row in reach. Returns the
+# pins that abutment joins, each with the pin it joins.
+proc bamres::block::check_kit_parts {block} {
+    variable min_space
+    variable tap_reach
+    variable well_space
+    set cell [dict get $block cell]
+    set kit_parts [dict filter [dict get $block parts] script {name part} {is_kit $part}]
+    if {[dict size $kit_parts] == 0} {
+        return {}
+    }
+
+    # Tie the p-wells and ground rails to the ring's net
+    if {[dict get $block ring] eq ""} {
+        bamres::fail "$cell: kit cells need the block's p-tap ring, whose net their p-wells share"
+    }
+    set substrate [lindex [dict get $block parts ring ports] 0]
+    dict for {name part} $kit_parts {
+        dict for {pin use} [dict get $part uses] {
+            set net [dict get $part nets $pin]
+            if {$use eq "ground" && $net ne $substrate} {
+                bamres::fail "$cell: $name has $net on its ground pin $pin, but its p-well is the substrate of the\
+                        ring's net $substrate"
+            }
+        }
+    }
+
+    # Merge the n-wells that touch, and keep the others apart
+    set wells {}
+    dict for {name part} $kit_parts {
+        foreach well [dict get $part wells] {
+            if {[lindex $well 0] eq "nwell"} {
+                lappend wells [list nwell {*}[lrange $well 1 4] $name]
+            }
+        }
+    }
+    set merged [connect $wells]
+    foreach well $wells group $merged {
+        foreach other $wells other_group $merged {
+            if {$group == $other_group} continue
+            if {[gap [lrange $well 1 4] [lrange $other 1 4]] < [dict get $well_space nwell]} {
+                bamres::fail "$cell: the n-wells of [lindex $well 5] and [lindex $other 5] come within\
+                        [bamres::um [dict get $well_space nwell]] um of each other"
+            }
+        }
+    }
+
+    # Compare the metal of every two kit cells that come near each other.
+    # Metal of one net is let pass, because at an abutment the kit's shapes
+    # meet through a third one and may stand closer than the spacing.
+    set joins [dict create]
+    set names [dict keys $kit_parts]
+    foreach a $names {
+        set part_a [dict get $kit_parts $a]
+        foreach b [lrange $names [expr {[lsearch -exact $names $a] + 1}] end] {
+            set part_b [dict get $kit_parts $b]
+            if {[gap [dict get $part_a outline] [dict get $part_b outline]] > 1000} continue
+            foreach shape_a [dict get $part_a metal] {
+                lassign $shape_a layer
+                set group_a [lindex $shape_a 5]
+                set net_a [expr {[dict exists $part_a nets $group_a] ? [dict get $part_a nets $group_a] : ""}]
+                foreach shape_b [dict get $part_b metal] {
+                    if {[lindex $shape_b 0] ne $layer} continue
+                    set distance [gap [lrange $shape_a 1 4] [lrange $shape_b 1 4]]
+                    if {$distance >= [dict get $min_space $layer]} continue
+                    set group_b [lindex $shape_b 5]
+                    set net_b [expr {[dict exists $part_b nets $group_b] ? [dict get $part_b nets $group_b] : ""}]
+                    if {$net_a ne "" && $net_a eq $net_b} {
+                        if {$distance == 0} {
+                            set root_a [join_root joins [list $a $group_a]]
+                            set root_b [join_root joins [list $b $group_b]]
+                            if {$root_a ne $root_b} {dict set joins $root_a $root_b}
+                        }
+                        continue
+                    }
+                    if {$distance == 0 && $net_a ne "" && $net_b ne ""} {
+                        bamres::fail "$cell: $layer of $group_a of $a on $net_a touches $layer of $group_b of $b on $net_b"
+                    }
+                    bamres::fail "$cell: $layer of $a comes within [bamres::um [dict get $min_space $layer]] um of\
+                            $layer of $b"
+                }
+            }
+        }
+    }
+
+    # Find the rows of abutting cells at one height and in one orientation,
+    # and the distance of each cell from the nearest tap of its row
+    set rows [dict create]
+    dict for {name part} $kit_parts {
+        lassign [dict get $part outline] x0 y0 x1 y1
+        set flipped [expr {[string first y [dict get $part mirror]] >= 0}]
+        dict lappend rows [list $y0 $flipped] [list $x0 $x1 $name [dict get $part tap]]
+    }
+    dict for {key members} $rows {
+        set runs {}
+        set run {}
+        set end {}
+        foreach member [lsort -integer -index 0 $members] {
+            if {$run ne "" && [lindex $member 0] != $end} {
+                lappend runs $run
+                set run {}
+            }
+            lappend run $member
+            set end [lindex $member 1]
+        }
+        lappend runs $run
+        foreach run $runs {
+            set taps {}
+            foreach member $run {
+                if {[lindex $member 3]} {lappend taps [lrange $member 0 1]}
+            }
+            foreach member $run {
+                lassign $member x0 x1 name tap
+                if {$tap} continue
+                if {[llength $taps] == 0} {
+                    bamres::fail "$cell: $name has no tap in its row of abutting kit cells"
+                }
+
+                # Judge the cell's ends and every point midway between two
+                # taps that lies inside it
+                set points [list $x0 $x1]
+                foreach left [lrange $taps 0 end-1] right [lrange $taps 1 end] {
+                    set middle [expr {([lindex $left 1] + [lindex $right 0]) / 2}]
+                    if {$middle > $x0 && $middle < $x1} {lappend points $middle}
+                }
+                set far 0
+                foreach x $points {
+                    set near {}
+                    foreach box $taps {
+                        lassign $box tx0 tx1
+                        set distance [expr {max($tx0 - $x, $x - $tx1, 0)}]
+                        if {$near eq "" || $distance < $near} {set near $distance}
+                    }
+                    set far [expr {max($far, $near)}]
+                }
+                if {$far > $tap_reach} {
+                    bamres::fail "$cell: $name lies up to [bamres::um $far] um from the nearest tap of its row, past the\
+                            kit's [bamres::um $tap_reach] um"
+                }
+            }
+        }
+    }
+    return $joins
 }
 
 # Build a block inside Magic: planner is a command that returns the

@@ -31,6 +31,32 @@ proc bamres::draw {plan} {
         }
     }
 
+    # Place the kit's cells from their own layouts. getcell reads a missing
+    # file as an empty cell, so the cell's path is checked after it.
+    if {[dict exists $plan instances]} {
+        foreach instance [dict get $plan instances] {
+            lassign $instance name kit_cell x y mirror width height mag
+            set orientation {}
+            if {$mirror eq "x"} {
+                set orientation h
+                incr x $width
+            } elseif {$mirror eq "y"} {
+                set orientation v
+                incr y $height
+            } elseif {$mirror eq "xy"} {
+                set orientation 180
+                incr x $width
+                incr y $height
+            }
+            set placed [getcell [file rootname $mag] child 0 0 parent [expr {$x / 5}] [expr {$y / 5}] {*}$orientation]
+            set path [cellname list filepath $kit_cell]
+            if {$placed eq "" || $path eq "" || [file normalize $path] ne [file normalize [file rootname $mag]]} {
+                bamres::fail "$cell: Magic did not read $kit_cell from [file dirname $mag]"
+            }
+            identify $name
+        }
+    }
+
     # Label ports in netlist order
     set ports [dict get $plan ports]
     foreach label [dict get $plan labels] {
@@ -104,8 +130,12 @@ proc bamres::make_plan {cell planner build {source {}}} {
             return -options $options $message
         }
 
+        set notes {}
+        if {[dict exists $plan instances] && [llength [dict get $plan instances]] > 0} {
+            set notes [list "cells ${::bamres::kit::library}__* are the kit's, in libs.ref/$::bamres::kit::library/spice"]
+        }
         set channel [open [file join $scratch $cell.spice] w]
-        puts -nonewline $channel [netlist_text $cell [dict get $plan ports] [dict get $plan devices] $source]
+        puts -nonewline $channel [netlist_text $cell [dict get $plan ports] [dict get $plan devices] $source $notes]
         close $channel
 
         set channel [open [file join $scratch $cell.json] w]

@@ -257,6 +257,8 @@ A block is drawn from BAMRES cells. Its schematic `xschem/BLOCK.sch` with its sy
 
 A layout script calls `bamres::block` (`bamres/block.tcl`): `create` names the block and its ports, `add` places a cell's plan at a grid point with its nets, `trunk` runs one net on a metal4 trunk with a via stack and a metal3 drop from each of the cell's pins, `land`, `wire` and `via` draw single connections, `ring` closes the block's tap ring, `label` marks a port, and `finish` checks that every pin is connected and that nets keep their spacing before the plan is written.
 
+`kitcell` places a standard cell of `sky130_fd_sc_hd` by its kit name, as in `bamres::block::kitcell block x1 sky130_fd_sc_hd__dfxbp_1 {CLK clk D d Q q Q_N qn VGND vss VNB vss VPB vdd VPWR vdd} 0 5780 y`, with the lower left corner of its outline at a grid point and an optional mirror (`x` left to right, `y` upside down for a row that shares the rail below it, or `xy`). Its size, pins and obstructions are read from the kit's LEF and its site from the tech LEF. Magic places the kit's own layout from `libs.ref/sky130_fd_sc_hd/mag`, so the block's `.mag` only references it, and the block's netlist has one line for each kit cell in the port order of the kit's SPICE library, from which `signoff` takes the subcircuit (`tests/cases/block/kit_demo.tcl` is an example). Power pins must be on a port named `vdd...` and ground pins on a port named `vss...`, and the ground pins on the net of the block's ring, because the p-well is the substrate. `land` and `trunk` take a pin name, and a stack on a li1 pin starts with an mcon that must lie wholly on one rectangle of the pin, with the same clearance checks as on a BAMRES cell, li1 and the cell's own metal1 included. Well pins take no stack, and a stack on a rail reaches every rail that abuts it. You place the taps (`sky130_fd_sc_hd__tapvpwrvgnd_1`) with `kitcell` too, and `finish` refuses every other kit cell that lies more than 15 µm from a tap of its row, where a row is a run of abutting cells at one height and in one orientation. A kit cell's n-well reaches 0.19 µm past its outline. It must keep 1.27 µm from the n-well of a BAMRES cell and from a kit n-well that it does not touch (a gap of 1.84 µm between two rows), and 4.5 µm from deep n-well, and n-wells that touch must carry one net. The ring keeps 0.5 µm from the n-wells and rails of kit cells, so its margin grows where they lie at the block's edge. Note that `finish` checks spacing only between nets, so two pads of one net that do not touch must still keep the spacing of their metal.
+
 Every bench that runs at more than one temperature goes through `benches/tempco.py`, because the kit's combined library leaves `res_xhigh_po` flat over temperature. It scales the body length of each `res_xhigh_po` instance by the card's factor for the temperature and the corner's sheet resistance, and leaves `res_high_po` and `res_iso_pw`, which follow temperature there, alone. `make cace` writes the corrected netlists of each temperature of a datasheet into `build/cace/BLOCK/dut/`, and the templates include those.
 
     python -m benches.tempco --temp 125 --res nom build/xschem/bias.spice build/bias_125.spice
