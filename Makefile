@@ -122,13 +122,16 @@ test: views schematics
 # The templates include the DUT netlist of their temperature from build/cace/NAME/dut,
 # with res_xhigh_po corrected by benches.tempco, because CACE offers no hook for it.
 # Each plan cace/NAME_LOOP.loopbreak of a block gives NAME_LOOP_T.spice, its copy with
-# that loop broken, for a loop-gain bench. The ota benches include the bias netlists,
-# so bias runs first in the sorted list. CACE exits non-zero when a result fails, which
+# that loop broken, for a loop-gain bench. A list cace/NAME.uses names other netlists under
+# build/ that the benches include, which go through the same correction into the dut folder.
+# An entry extracted/CELL.spice is the layout's netlist from signoff extract, kept as
+# CELL_extracted_T.spice beside the schematic's, for figures that the wiring sets.
+# The ota benches include the bias netlists, so bias runs first in the sorted list. CACE exits non-zero when a result fails, which
 # a datasheet with a listed miss (miss:cace:NAME:RESULT in signoff/pending) accepts once
 # benches/cace_check.py has passed every other result and found each listed one failing.
 # Parameters run side by side, and CACE's job count still holds the ngspice runs to
 # CACE_JOBS, so a datasheet of single-run parameters keeps both cores busy.
-cace: schematics
+cace: views schematics
 	@mkdir -p "$$HOME/.xschem"
 	@for name in $(DATASHEETS); do \
 	    sheet=cace/$$name.yaml; folder=$(BUILD)/cace/$$name; \
@@ -141,6 +144,15 @@ cace: schematics
 	            [ -f "$$plan" ] || continue; \
 	            $(VENV)/bin/python -m benches.loopbreak $$plan $$folder/dut/$${name}_$$temperature.spice \
 	                $$folder/dut/$$(basename $$plan .loopbreak)_$$temperature.spice >/dev/null || exit 1; \
+	        done; \
+	        for use in $$(grep -v -e '^#' -e '^ *$$' cace/$$name.uses 2>/dev/null); do \
+	            stem=$$(basename $$use .spice); \
+	            case $$use in extracted/*) \
+	                $(SIGNOFF) extract signoff/bamres.toml $$stem >/dev/null || exit 1; \
+	                stem=$${stem}_extracted;; \
+	            esac; \
+	            $(VENV)/bin/python -m benches.tempco --temp $$temperature --res nom \
+	                $(BUILD)/$$use $$folder/dut/$${stem}_$$temperature.spice || exit 1; \
 	        done; \
 	    done; \
 	    touch $$folder/start; \

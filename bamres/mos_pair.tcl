@@ -51,7 +51,6 @@ proc bamres::mos_pair::plan {cell params} {
         bamres::fail "$cell: type = '$type' must be one of [join $types {, }]"
     }
     set kind [string range $type 0 3]
-    set w [bamres::length $cell w [bamres::require $cell $params w] $w_min $w_max]
     set l [bamres::length $cell l [bamres::require $cell $params l] $l_min $l_max]
     set names [bamres::require $cell $params devices]
     if {[llength $names] < 2 || [llength $names] > 4} {
@@ -64,6 +63,22 @@ proc bamres::mos_pair::plan {cell params} {
     }
     if {[llength [lsort -unique $names]] != [llength $names]} {
         bamres::fail "$cell: device names repeat"
+    }
+
+    # Unit width, one for every device or one for each
+    set given [bamres::require $cell $params w]
+    set widths {}
+    if {[llength $given] == 1} {
+        set w [bamres::length $cell w $given $w_min $w_max]
+        foreach name $names {lappend widths $w}
+    } else {
+        if {[catch {dict size $given}] || [lsort [dict keys $given]] ne [lsort $names]} {
+            bamres::fail "$cell: w must be one width or a width for each of the devices [join $names {, }]"
+        }
+        foreach name $names {
+            lappend widths [bamres::length $cell "w of $name" [dict get $given $name] $w_min $w_max]
+        }
+        set w [tcl::mathfunc::max {*}$widths]
     }
     set dummies 1
     if {[dict exists $params dummies]} {
@@ -110,22 +125,30 @@ proc bamres::mos_pair::plan {cell params} {
         }
     }
 
-    # Units and their stubs, row by row with the bottom row first
+    # Units and their stubs, row by row with the bottom row first. The units
+    # of a row share the bottom edge of their diffusions, and the row is as
+    # tall as its widest unit. Dummies take the width of the unit beside them.
     set pitch [expr {$l + 2 * $sd_reach + $gap}]
     set reach [dict get $pad_gaps $kind]
     set ncol [expr {[llength [lindex $rows 0]] + 2 * $dummies}]
-    set gate_reach [expr {$w + $reach + 330 + $pad_clear}]
-    set gate_base [expr {$w + $reach + 20}]
+    set pads [expr {$reach + 330 + $pad_clear}]
     set model sky130_fd_pr__$type
     set rows_of_units {}
+    set row_widths {}
+    set row_w {}
     foreach row $rows {
         lappend rows_of_units [concat [lrepeat $dummies -1] $row [lrepeat $dummies -1]]
+        set first_w [lindex $widths [lindex $row 0]]
+        set last_w [lindex $widths [lindex $row end]]
+        set unit_widths [lmap index $row {lindex $widths $index}]
+        lappend row_widths [concat [lrepeat $dummies $first_w] $unit_widths [lrepeat $dummies $last_w]]
+        lappend row_w [tcl::mathfunc::max {*}$unit_widths]
     }
 
     # Channel heights first, from the pins alone, then every inner channel
     # takes the tallest, so that the rows stand on one pitch
     set nrow [llength $rows]
-    lassign [pins $rows_of_units $names $terminals $pitch $l {} $gate_base] below above
+    lassign [pins $rows_of_units $row_widths $names $terminals $pitch $l {} $reach] below above
     set heights {}
     for {set c 0} {$c <= $nrow} {incr c} {
         set channel_pins [concat [lindex $below $c] [lindex $above $c]]
@@ -139,7 +162,7 @@ proc bamres::mos_pair::plan {cell params} {
     set y [expr {[lindex $heights 0] + $row_gap}]
     for {set r 0} {$r < $nrow} {incr r} {
         lappend ys $y
-        set top [expr {$y + $gate_reach}]
+        set top [expr {$y + [lindex $row_w $r] + $pads}]
         lappend channel_ys $top
         set height [expr {$r == $nrow - 1 ? [lindex $heights end] : $inner}]
         set y [expr {$top + $height + $row_gap}]
@@ -150,25 +173,25 @@ proc bamres::mos_pair::plan {cell params} {
     set devices {}
     set units {}
     set count 0
-    foreach row $rows_of_units yd $ys {
+    foreach row $rows_of_units unit_widths $row_widths yd $ys widest $row_w {
         set col 0
-        foreach index $row {
+        foreach index $row unit_w $unit_widths {
             set xg [expr {$col * $pitch + $sd_reach}]
-            set mos [bamres::device::mos $kind $xg $yd $w $l up]
+            set mos [bamres::device::mos $kind $xg $yd $unit_w $l up]
             lappend shapes {*}[dict get $mos shapes]
             lassign [dict get $mos pad] px0 py0 px1 py1
             set xs [gate_x $col $pitch $l]
             lappend shapes [bamres::device::box locali $px0 $py0 [expr {$xs + 85}] $py1]
             lappend shapes [bamres::device::box mcon [expr {$xs - 85}] $py0 [expr {$xs + 85}] $py1]
+            set size [list w [bamres::um $unit_w] l [bamres::um $l]]
             if {$index < 0} {
-                lappend devices [list XD$count {body body body body} $model [list w [bamres::um $w] l [bamres::um $l]]]
+                lappend devices [list XD$count {body body body body} $model $size]
             } else {
                 set name [lindex $names $index]
                 set nets [dict get $terminals $name]
                 lappend devices [list X[string toupper $name]$count \
-                        [list [dict get $nets d] [dict get $nets g] [dict get $nets s] body] $model \
-                        [list w [bamres::um $w] l [bamres::um $l]]]
-                lappend units [list $index [expr {$xg + $l / 2.0}] [expr {$yd + $w / 2.0}]]
+                        [list [dict get $nets d] [dict get $nets g] [dict get $nets s] body] $model $size]
+                lappend units [list $index [expr {$xg + $l / 2.0}] [expr {$yd + $widest / 2.0}]]
             }
             incr count
             incr col
@@ -178,12 +201,14 @@ proc bamres::mos_pair::plan {cell params} {
     # Check the centroids before anything else is drawn
     set first [expr {$dummies * $pitch + $sd_reach + $l / 2.0}]
     set last [expr {($ncol - $dummies - 1) * $pitch + $sd_reach + $l / 2.0}]
-    set row_pitch [expr {$nrow > 1 ? [lindex $ys 1] - [lindex $ys 0] : 1.0}]
-    set centre [list [expr {($first + $last) / 2.0}] [expr {([lindex $ys 0] + [lindex $ys end] + $w) / 2.0}]]
+    set bottom_centre [expr {[lindex $ys 0] + [lindex $row_w 0] / 2.0}]
+    set top_centre [expr {[lindex $ys end] + [lindex $row_w end] / 2.0}]
+    set row_pitch [expr {$nrow > 1 ? ($top_centre - $bottom_centre) / ($nrow - 1) : 1.0}]
+    set centre [list [expr {($first + $last) / 2.0}] [expr {($bottom_centre + $top_centre) / 2.0}]]
     set offsets [bamres::centroid::check $cell $names $units $centre $pitch $row_pitch $limit]
 
     # Route every channel with its real stub ends
-    lassign [pins $rows_of_units $names $terminals $pitch $l $ys $gate_base] below above
+    lassign [pins $rows_of_units $row_widths $names $terminals $pitch $l $ys $reach] below above
     set x_units [expr {$ncol * $pitch}]
     set channels {}
     set spread [dict create]
@@ -308,37 +333,39 @@ proc bamres::mos_pair::gate_x {col pitch l} {
 }
 
 # Channel pins of every row: sources and drains fall into the channel below
-# their row, gates rise into the one above. Each stub runs to its row, at ys
-# for the diffusions and gate_base above them for the gate jogs; with ys
-# empty the stub ends are left out. Returns the pins of each channel from
-# below and from above.
-proc bamres::mos_pair::pins {rows names terminals pitch l ys gate_base} {
+# their row, gates rise into the one above. Each stub runs to its unit: a
+# source or drain to the bottom of its diffusion, a gate to its pad, which
+# lies reach above the diffusion. With ys empty the stub ends are left out.
+# Returns the pins of each channel from below and from above.
+proc bamres::mos_pair::pins {rows widths names terminals pitch l ys reach} {
     set sd_reach [set ::bamres::device::sd_reach]
     set nrow [llength $rows]
     set below [lrepeat [expr {$nrow + 1}] {}]
     set above [lrepeat [expr {$nrow + 1}] {}]
     set r 0
-    foreach row $rows {
-        set sd_end {}
-        set gate_end {}
-        if {$ys ne ""} {
-            set sd_end [lindex $ys $r]
-            set gate_end [expr {[lindex $ys $r] + $gate_base}]
-        }
+    foreach row $rows unit_widths $widths {
         set col 0
-        foreach index $row {
+        foreach index $row unit_w $unit_widths {
+            set sd_end {}
+            set gate_end {}
+            if {$ys ne ""} {
+                set sd_end [lindex $ys $r]
+                set gate_end [expr {[lindex $ys $r] + $unit_w + $reach + 20}]
+            }
             if {$index < 0} {
                 set nets [dict create d body g body s body]
             } else {
                 set nets [dict get $terminals [lindex $names $index]]
             }
             set xg [expr {$col * $pitch + $sd_reach}]
+            set source [list [dict get $nets s] [expr {$xg - 145}]]
+            set drain [list [dict get $nets d] [expr {$xg + $l + 145}]]
+            set gate [list [dict get $nets g] [gate_x $col $pitch $l]]
             set pins [lindex $above $r]
-            lappend pins [list [dict get $nets s] [expr {$xg - 145}] up m1 {*}$sd_end]
-            lappend pins [list [dict get $nets d] [expr {$xg + $l + 145}] up m1 {*}$sd_end]
+            lappend pins [list {*}$source up m1 {*}$sd_end] [list {*}$drain up m1 {*}$sd_end]
             lset above $r $pins
             set pins [lindex $below [expr {$r + 1}]]
-            lappend pins [list [dict get $nets g] [gate_x $col $pitch $l] down m1 {*}$gate_end]
+            lappend pins [list {*}$gate down m1 {*}$gate_end]
             lset below [expr {$r + 1}] $pins
             incr col
         }

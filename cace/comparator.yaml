@@ -73,6 +73,18 @@ default_conditions:
     display: C2, floating across the inputs
     unit: F
     typical: 474e-15
+  c3:
+    display: C3, from each input to ground
+    unit: F
+    typical: 574e-15
+  rsource:
+    display: Source resistance of each input
+    unit: Ω
+    typical: 1000
+  tretime:
+    display: Retiming edge after the clock edge
+    unit: s
+    typical: 4e-9
   osr:
     display: Oversampling ratio
     typical: 512
@@ -98,28 +110,34 @@ parameters:
   decision:
     display: Decision, kick and supply
     description: >-
-      Decision delay from the rising clock edge to the later of q and qb at
-      mid-rail, for inputs of 10 mV, 1 mV, 100 µV and 10 µV, the later of the
-      two signs. ngspice resolves inputs down to about 1 µV. The regeneration
-      time constant is the slope of the delay against ln(1/v) over 100 µV, 10
-      µV and 1 µV, where the latch is linear, and the delays at 10 nV and 1 nV
-      follow from it. The smallest input that must be resolved comes from the
-      DR row. A decision that is still open at the retiming edge leaves both
-      flip-flops with one value, so the DAC gives zero for that period, an
-      error of the full DAC step that bypasses the noise shaping. At a rate r
-      of such periods the error lies OSR / (2 r) below full scale, which must
-      be 10 dB under the DR row of 80 dB, so r is at most 2.56e-7. With vy
-      gaussian of the sizing study's rms at -6 dBFS (2.08 mV), its density at
-      zero is 192 per volt and r = 2 v_min 192 /V, so v_min = 0.67 nV. The
-      retiming edge is planned 4.0 ns after the clock edge, which leaves 1 ns
-      of the study's 5 ns of excess loop delay to the flip-flop and the DAC
-      inverter, and the flip-flop needs 0.6 ns of set-up (the largest entry of
-      the kit's Liberty table of sky130_fd_sc_hd__dfxbp_1 at ss, -40 °C and
-      1.76 V), so the delay at v_min is held to 3.4 ns. The charge that the
-      input sources deliver while the clock is high, common and differential
-      ((q_p - q_n) / 2, the larger of the two signs), at 10 mV and 10 µV,
-      against 2 fC for the differential part. The supply current averaged over
-      ten periods at 20.48 MHz, at most 8 µA, held here at every condition.
+      The clock comes through one sky130_fd_sc_hd__clkbuf_2, and the inputs
+      through the source resistance with C3 from each to ground and C2 across
+      them. The first 15 periods find the comparator's trip point, and the
+      input then changes sign before each edge about it. The decision delay
+      runs from clk at mid-rail at the comparator's pin to the later of q and
+      qb at mid-rail, for inputs of 10 mV, 1 mV, 100 µV and 10 µV, the later of
+      the two signs. The regeneration time constant is the slope of the delay
+      against ln(1/v) over 1 mV, 100 µV and 10 µV, where the latch is linear,
+      and the delays at 10 nV, 1 nV and the smallest input that must be
+      resolved follow from it. The smallest input comes from the DR row. A
+      decision that is still open at the retiming edge leaves both flip-flops
+      with one value, so the DAC gives zero for that period, an error of the
+      full DAC step that bypasses the noise shaping. At a rate r of such
+      periods the error lies OSR / (2 r) below full scale, which must be 10 dB
+      under the DR row of 80 dB, so r is at most 2.56e-7. With vy gaussian of
+      the sizing study's rms at -6 dBFS (2.08 mV), its density at zero is 192
+      per volt and r = 2 v_min 192 /V, so v_min = 0.67 nV. The retiming edge
+      is planned 4.0 ns after the clock edge, which leaves 1 ns of the study's
+      5 ns of excess loop delay to the flip-flop and the DAC inverter, and the
+      flip-flop needs 0.6 ns of set-up (the largest entry of the kit's Liberty
+      table of sky130_fd_sc_hd__dfxbp_1 at ss, -40 °C and 1.76 V), so the
+      delay at v_min is held to 3.4 ns. The kick is the charge that each input
+      source delivers while the clock is high, common and differential ((q_p -
+      q_n) / 2, the larger of the two signs), at 10 mV and 10 µV, against 2 fC
+      for the differential part. The supply current of the comparator alone,
+      without its clock buffer and loads, averaged over the eight measured
+      periods, is held to 8 µA at every condition. Every figure is of the
+      netlist that signoff extracts from the layout.
     spec:
       delay_10m:
         display: Delay at 10 mV (ns)

@@ -1,16 +1,11 @@
-# Comparator input pair and the MOS capacitors of its integration nodes, nfets of 2 um by 0.3 um
+# Comparator input pair, in one row so that each input couples alike to its own drain
 primitive mos_pair
 type nfet_01v8
-w 2
-l 0.3
-devices {a b ca cb}
+w 4
+l 0.15
+devices {a b}
 nets {
     a {d p g inp s x0}
     b {d r g inn s x0}
-    ca {d vss g p s vss}
-    cb {d vss g r s vss}
 }
-pattern {
-    CAABBBBAAD
-    DAABBBBAAC
-}
+pattern ABBABAAB

@@ -1,7 +1,7 @@
-# NOR SR latch of the comparator, nfets of 0.42 um by 0.15 um, one unit each
+# NOR SR latch of the comparator, nfets
 primitive mos_pair
 type nfet_01v8
-w 0.42
+w 0.84
 l 0.15
 devices {m n q r}
 nets {

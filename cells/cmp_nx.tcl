@@ -1,7 +1,7 @@
-# Comparator cross-coupled nfets and the output inverters' nfets, 0.42 um by 0.15 um
+# Comparator cross-coupled nfets and the output inverters' nfets
 primitive mos_pair
 type nfet_01v8
-w 0.42
+w {c 1.68 d 1.68 v 0.42 x 0.42}
 l 0.15
 devices {c d v x}
 nets {
@@ -10,6 +10,9 @@ nets {
     v {d onb g on s vss}
     x {d opb g op s vss}
 }
-# One row, because in two rows a channel takes more tracks than it is given
-# and shorts onb to the body
-pattern CDABBADC
+pattern {
+    CD
+    AB
+}
+tolerance 0.75
+dummies 0

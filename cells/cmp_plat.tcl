@@ -1,7 +1,7 @@
-# NOR SR latch of the comparator, pfets of 0.42 um by 0.15 um, two units each
+# NOR SR latch of the comparator, pfets
 primitive mos_pair
 type pfet_01v8
-w 0.42
+w 1.68
 l 0.15
 devices {k l o p}
 nets {
@@ -10,7 +10,9 @@ nets {
     o {d m2 g onb s vdd}
     p {d qb g q s m2}
 }
-# One row, because in two rows a channel takes more tracks than it is given
-# and shorts q to opb and qb to onb
-pattern ABCDDCBA
+pattern {
+    AB
+    DC
+}
+tolerance 0.75
 dummies 0

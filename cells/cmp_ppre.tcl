@@ -1,14 +1,14 @@
-# Precharge of the comparator's inner nodes and the output inverters' pfets, one unit each
+# Precharge of the comparator's outputs and integration nodes
 primitive mos_pair
 type pfet_01v8
 w 0.42
 l 0.15
-devices {i j u w}
+devices {g h i j}
 nets {
+    g {d on g clk s vdd}
+    h {d op g clk s vdd}
     i {d p g clk s vdd}
     j {d r g clk s vdd}
-    u {d onb g on s vdd}
-    w {d opb g op s vdd}
 }
 pattern {
     AB

@@ -1,8 +1,8 @@
-# Clocked tail of the comparator in two parallel halves, long enough to hold the input pair in weak inversion
+# Clocked tail of the comparator in two parallel halves
 primitive mos_pair
 type nfet_01v8
-w 0.42
-l 0.6
+w 4.2
+l 0.15
 devices {ta tb}
 nets {
     ta {d x0 g clk s vss}
@@ -10,3 +10,4 @@ nets {
 }
 pattern AB
 tolerance 0.5
+dummies 0

@@ -129,10 +129,10 @@ The review worked its cases in ngspice 45 and a behavioural model of the half ci
      - Fixed. The centroids must lie on the centre within a tolerance of 0.01 unit pitch, which a symmetric pattern meets exactly. The key ``tolerance`` may raise it to one pitch at most, only for a cell whose unit counts make a common centroid impossible.
      - Unit tests ``centroid-13`` (AB/AB, AA/BB, AAAA/BBBB and ABAB/ABAB rejected, ABBA/BAAB accepted), ``centroid-4`` (a centroid at the tolerance passes and one just past fails, at 0.01 and at 1 pitch) and ``centroid-14`` (a tolerance above one pitch is refused).
 
-Findings while building the primitives
---------------------------------------
+Findings of the project's own runs
+----------------------------------
 
-These cases came up in ngspice runs of the project's own unit tests and in reading the kit's cards while the resistor array, the trim banks and the resistor temperature correction were built. They are not the findings of a review. Each concerns a later part of the plan.
+These cases came up in ngspice runs of the project's own tests and benches and in reading the kit's cards. They are not the findings of a review. P1 to P3 came up while the resistor array, the trim banks and the resistor temperature correction were built, and each concerns a later part of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +158,12 @@ These cases came up in ngspice runs of the project's own unit tests and in readi
      - minor
      - None yet. The correction says so in its code. The ``loopfilter`` bench must either correct the capacitance back or show that the shift of f0 and Q it causes is small against the limits.
      - Nothing yet. The ``loopfilter`` bench (``plan:block:loopfilter``) will carry it.
+   * - P4
+     - Extracted comparator: wiring set 7.6 ns at v_min and 3.5 fC kick at tt 27 °C.
+     - major
+     - Shorter input pair, stronger tail and latch, inputs coupled alike.
+     - Bench ``comparator`` of ``signoff``, datasheet on the extracted netlist.
+
 
 Review of the sizing change
 ---------------------------
@@ -217,7 +223,7 @@ These are the findings B1 to B5 of "Design review of the BAMRES plan", section "
      - Where the comparator is still regenerating at the retiming edge, both flip-flops can capture the same value, so the differential DAC output is zero while ``dout`` reads ±1, an error that bypasses the noise shaping. In the review's loop model \|vy\| < 10 µV in 2.1e-3 of the periods, and DR ≥ 80 dB allows about 2.6e-6, which needs resolution down to about 5 nV.
      - major
      - The resolution target comes from the DR row. A bench sweeps the comparator's input down to 1 nV at the slowest corner and counts the cycles whose flip-flop outputs are not complementary.
-     - Parameter ``decision`` of the ``comparator`` datasheet derives the smallest input to resolve from the DR row with 10 dB of margin and the sizing study's ``vy`` (0.67 nV) and holds the delay there to 3.4 ns at tt, ss and ff and −40, 27 and 125 °C. ngspice resolves the latch only down to about 1 µV after a decision of the other sign, so the delays at 10 nV, 1 nV and 0.67 nV follow from the time constant fitted at 100 µV, 10 µV and 1 µV. The count of cycles whose flip-flop outputs are not complementary, down to 1 nV at the slowest corner, belongs to the ``dac`` and ``clockgen`` blocks (``plan:block:dac``, ``plan:block:clockgen``).
+     - Parameter ``decision`` of the ``comparator`` datasheet derives the smallest input to resolve from the DR row with 10 dB of margin and the sizing study's ``vy`` (0.67 nV) and holds the delay there to 3.4 ns at tt, ss and ff and −40, 27 and 125 °C. The bench finds the trip point to about 1 µV, so the delays at 10 nV, 1 nV and 0.67 nV follow from the time constant fitted at 1 mV, 100 µV and 10 µV about it. The count of cycles whose flip-flop outputs are not complementary, down to 1 nV at the slowest corner, belongs to the ``dac`` and ``clockgen`` blocks (``plan:block:dac``, ``plan:block:clockgen``).
    * - B3
      - The comparator's kickback lands on ``vy`` and acts on the next decision, and only about 40 % of it reaches ``vx`` through C3. In the review's loop model ±2 fC per side changed SQNR by less than the scatter between runs, while +10 fC cost 33 dB at −60 dBFS and −10 fC cost 13 dB at −40 dBFS, so a limit derived through ``vx`` alone is wrong.
      - major

@@ -3,6 +3,7 @@
 import math
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,8 +14,17 @@ from benches import ngspice
 ROOT = Path(__file__).resolve().parents[2]
 SHEET = ROOT / "cace" / "comparator.yaml"
 TEMPLATES = ROOT / "cace" / "templates"
-NETLIST = ROOT / "build" / "xschem" / "comparator.spice"
+NETLIST = ROOT / "build" / "extracted" / "comparator.spice"
+DECK = ROOT / "benches" / "decks" / "comparator.sp"
 BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module", autouse=True)
+def extracted():
+    """The layout's netlist as signoff extracts it, which the datasheet characterises."""
+    print("\nextracting the comparator's layout")
+    subprocess.run(["signoff", "extract", "signoff/bamres.toml", "comparator"], cwd=ROOT, check=True)
+    assert NETLIST.exists(), NETLIST
 
 
 def sheet():
@@ -42,7 +52,7 @@ def render(template, values):
 
 
 def header(values):
-    """Models, the flip-flop library and the schematic netlist at tt and 27 C."""
+    """Models, the flip-flop library and the extracted netlist at tt and 27 C."""
     return (f"* comparator at tt and 27 C\n"
             f".lib {values['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
             f".include {values['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
@@ -51,11 +61,11 @@ def header(values):
 
 @pytest.fixture(scope="module")
 def decision(tmp_path_factory):
-    """The datasheet's decision bench at tt and 27 C on the schematic netlist, as {result: value}."""
+    """The datasheet's decision bench at tt and 27 C on the extracted netlist, as {result: value}."""
     folder = tmp_path_factory.mktemp("comparator_tran")
     dut = folder / "root" / "build" / "cace" / "comparator" / "dut"
     dut.mkdir(parents=True)
-    shutil.copy(NETLIST, dut / "comparator_27.spice")
+    shutil.copy(NETLIST, dut / "comparator_extracted_27.spice")
     values = defaults()
     values.update(root=folder / "root", simpath=folder / "run", filename="tran", N=0)
     ngspice.run(folder / "run", render("comparator_tran.sch", values))
@@ -67,25 +77,16 @@ def decision(tmp_path_factory):
 
 
 def cross_coupled(netlist):
-    """Instance paths of the nfets and pfets of the cross-coupled pair on node on."""
-    cells = {}
-    for match in re.finditer(r"^\.subckt (\S+) (.*?)\n(.*?)^\.ends", netlist, re.M | re.S):
-        cells[match.group(1)] = (match.group(2).split(), match.group(3))
+    """Instance paths and models of the nfet and the pfet of the cross-coupled pair that drive on."""
     top = re.search(r"^\.subckt comparator .*?\n(.*?)^\.ends", netlist, re.M | re.S).group(1)
     found = []
     for line in top.splitlines():
         words = line.split()
-        if not words or not words[0].lower().startswith("x"):
+        if len(words) < 6 or not words[0].upper().startswith("X"):
             continue
-        ports, body = cells[words[-1]]
-        nets = dict(zip(ports, words[1:-1]))
-        for device in body.splitlines():
-            parts = device.split()
-            if len(parts) < 6 or not parts[0].upper().startswith("X"):
-                continue
-            drain, gate, source = (nets.get(net, net) for net in parts[1:4])
-            if (drain, gate) == ("on", "op") and source in ("p", "vdd"):
-                found.append((f"xdut.{words[0]}.{parts[0]}".lower(), parts[5]))
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        if gate == "op" and {drain, source} in ({"on", "p"}, {"on", "vdd"}):
+            found.append((f"xdut.{words[0]}".lower(), model))
     return found
 
 
@@ -98,7 +99,7 @@ def test_tau_against_hand_calculation(decision, tmp_path):
     """
     values = defaults()
     devices = cross_coupled(NETLIST.read_text())
-    assert len(devices) == 4, devices
+    assert sorted(model for path, model in devices) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"], devices
     gm = " + ".join(f"@m.{path}.m{model}[gm]" for path, model in devices)
     deck = header(values) + f"""
 Vdd vdd 0 1.8
@@ -208,3 +209,25 @@ echo series $&common
     charge = common * 10e-12 * 1e15
     print(f"common step {common * 1e3:.3f} mV on 10 pF, {charge:.2f} fC; bench {decision['kick_cm_10m']:.2f} fC")
     assert decision["kick_cm_10m"] == pytest.approx(charge, rel=0.15)
+
+
+def test_deck_refuses_a_comparator_of_the_wrong_sense(tmp_path):
+    """The sign-off bench writes no figure for a comparator whose q follows inn."""
+    values = defaults()
+    swapped = NETLIST.read_text().replace(".subckt comparator ", ".subckt comparator_layout ", 1)
+    deck = DECK.read_text().split("\n", 1)[1]
+    text = (f"* comparator bench on a comparator of the wrong sense\n"
+            f".lib {values['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+            f".include {values['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+            f".temp 27\n.param vdd=1.8\n{swapped}\n"
+            f".subckt comparator vdd vss inp inn clk q qb\n"
+            f"xlayout vdd vss inp inn clk qb q comparator_layout\n.ends\n{deck}")
+    # The trip point search runs away with the sense flipped, so the measures
+    # may fail outright, which ngspice reports as an error
+    try:
+        output = ngspice.run(tmp_path / "wrong", text)
+    except ngspice.NgspiceError:
+        output = (tmp_path / "wrong" / "deck.sp.out").read_text()
+    print(output[-800:])
+    assert "decided the wrong way" in output or "out of interval" in output
+    assert "delay_min_ns =" not in output and "kick_diff_fc =" not in output

@@ -8,14 +8,15 @@ T {Input-referred noise of the comparator by the fraction of ones against a DC i
 gaussian distribution function. ngspice adds no device noise in a transient, so the bench places
 two kinds of sources sized from a device estimate: a random charge on each integration node at
 the end of its precharge, of kT/C_p, and a white voltage in series with each input gate, of
-4kT/gm over 5 GHz. C_p comes from an .ac of the precharged node, and the integration gain A and
+4kT/gm over 5 GHz. The input steps about the trip point, found first over noiseless
+decisions in a row. C_p comes from an .ac of the precharged node, and the integration gain A and
 the integration time from a noiseless decision at 1 mV, taken where the mean of the two
 integration nodes has fallen by 0.5 V, so that gm = A C_p / T. The hand figure of the
 input-referred noise is then kT/C_p (4 / A + 2 / A^2). The clock runs at 100 MHz to keep the
 run short, which leaves 5 ns of precharge. The result is an estimate, since it rests on the
 sources placed here} -420 -420 0 0 0.4 0.4 {}
 C {devices/code_shown.sym} -400 -250 0 0 {name=NGSPICE only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
-.include CACE\{root\}/build/cace/comparator/dut/comparator_CACE\{temperature\}.spice
+.include CACE\{root\}/build/cace/comparator/dut/comparator_extracted_CACE\{temperature\}.spice
 .temp CACE\{temperature\}
 
 * supply and a 100 MHz clock, first rising edge at 10 ns
@@ -29,11 +30,21 @@ xdut vdd 0 inp inn clk q qb comparator
 Vcm cm 0 CACE\{vcm\}
 Vscale ctl_scale 0 1m
 Vgate ctl_gate 0 0
+Vtrip ctl_trip 0 0
+Vsearch ctl_search 0 0
 Vstair ctl_stair 0 pwl(0 -1.5 410n -1.5 411n -0.75 810n -0.75 811n 0 1210n 0 1211n 0.75 1610n 0.75 1611n 1.5)
 Vnp ctl_np 0 dc 0 trrandom(2 200p 37p 1 0)
 Vnn ctl_nn 0 dc 0 trrandom(2 200p 37p 1 0)
-Bp inp 0 V = v(cm) + 0.5 * v(ctl_scale) * v(ctl_stair) + v(ctl_gate) * v(ctl_np)
-Bn inn 0 V = v(cm) - 0.5 * v(ctl_scale) * v(ctl_stair) + v(ctl_gate) * v(ctl_nn)
+Bp inp 0 V = v(cm) + 0.5 * (v(ctl_trip) + v(ctl_est) + v(ctl_scale) * v(ctl_stair)) + v(ctl_gate) * v(ctl_np)
+Bn inn 0 V = v(cm) - 0.5 * (v(ctl_trip) + v(ctl_est) + v(ctl_scale) * v(ctl_stair)) + v(ctl_gate) * v(ctl_nn)
+
+* Trip point search, on only in its own run: after each decision the estimate moves against
+* it by half its last step, in a window of the low phase, first by 8 mV
+Vwindow ctl_window 0 pulse(0 1 15.5n 200p 200p 2n 10n)
+Cint ctl_est 0 1p
+Rleak ctl_est 0 1e15
+Best ctl_est 0 I = 1p * 16m / 2.2n * v(ctl_search) * v(ctl_window)
++ * pwr(0.5, floor((time - 7.5n) / 10n) + 1) * tanh(5 * (v(q) - v(qb)))
 Ctwo inp inn CACE\{c2\}
 
 * kT/C charge on the integration nodes, a new value in each precharge, put in by 50 ps
@@ -71,8 +82,29 @@ ac lin 1 1e9 1e9
 let cp = imag(1 / v(xdut.p)) / (2 * pi * 1e9)
 set cp = $&cp
 
-* integration gain and time from one noiseless decision at 1 mV, the first level of the
-* staircase scaled to it
+* trip point over 17 noiseless decisions in a row, as the measured ones come, to 0.1 uV
+alter vscale dc=0
+alter vsearch dc=1
+tran 10p 180n 0 10p
+* check every node, which a junction would clamp within 0.6 V of the rails
+display > rails.txt
+set nodes = ( `grep ': voltage' rails.txt | grep -v -e '^ *v-sweep' -e '^ *ctl_' | tr ':' ' ' | tr -s ' ' | cut -d ' ' -f 2` )
+foreach node $nodes
+  if vecmax(v($node)) le 2.4 & vecmin(v($node)) ge -0.6
+  else
+    echo rails: $node leaves -0.6 V to 2.4 V in $curplot
+    set outside = 1
+  end
+end
+let trip = v(ctl_est)[length(v(ctl_est)) - 1]
+set trip = $&trip
+alter vtrip dc=$trip
+alter vsearch dc=0
+let tripmv = $trip * 1e3
+echo comparator_noise: trip point $&tripmv mV
+
+* integration gain and time from one noiseless decision 1 mV below the trip point, the
+* first level of the staircase scaled to it
 let start = -1m / 1.5
 alter vscale dc=$&start
 tran 10p 14n 0 10p
@@ -171,7 +203,14 @@ let ratio = fit / $sigma
 let offsetuv = shift * 1e6
 echo comparator_noise: fractions $&fraction
 echo comparator_noise: fit $&noise uV with offset $&offsetuv uV, $&ratio of the hand figure
-if $outside eq 0
+
+* refuse a staircase that misses the trip point
+set missed = 0
+if fraction[0] ge 0.5 | fraction[4] le 0.5
+  echo comparator_noise: the fraction of ones does not cross one half over the staircase
+  set missed = 1
+end
+if $outside eq 0 & $missed eq 0
   echo $&noise $hand $&ratio > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end
 .endc

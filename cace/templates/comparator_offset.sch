@@ -9,7 +9,7 @@ is a fresh draw of the mismatch (mc_source after setseed), and its offset is fou
 bisection between -40 mV and +40 mV, each step one decision from the operating point. Sigma and
 mean over the samples} -420 -420 0 0 0.4 0.4 {}
 C {devices/code_shown.sym} -400 -250 0 0 {name=NGSPICE only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}_mm
-.include CACE\{root\}/build/cace/comparator/dut/comparator_CACE\{temperature\}.spice
+.include CACE\{root\}/build/cace/comparator/dut/comparator_extracted_CACE\{temperature\}.spice
 .temp CACE\{temperature\}
 
 * supply, one clock edge at 0.5 ns, and a DC input about the common mode

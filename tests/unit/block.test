@@ -322,7 +322,7 @@ test block-26c "the comparator block's plan passes every check, with its outline
     puts "  comparator outline [bamres::um [lindex [dict get $plan bbox] 2]] x [bamres::um [lindex [dict get $plan bbox] 3]] um"
     list [dict get $plan bbox] [dict get $plan ports] [lsort -index 0 $labels] [halo_misses $plan] \
             [llength [dict get $plan devices]] [llength [dict get $plan rings]]
-} {{0 0 30360 46920} {vdd vss inp inn clk q qb} {{clk metal4} {inn metal4} {inp metal4} {q metal3} {qb metal3} {vdd metal4} {vss metal4}} {} 66 8}
+} {{0 0 28520 35020} {vdd vss inp inn clk q qb} {{clk metal4} {inn metal4} {inp metal4} {q metal3} {qb metal3} {vdd metal4} {vss metal4}} {} 32 8}
 
 # Builds in Magic and make
 

@@ -53,6 +53,24 @@ test pair-5 "sizes, type, device count and dummies of a pair are checked at thei
         [error_of {bamres::plan t [pair_params dummies 5]}]
 } {{no error} {bamres: t: w = 0.415 um is below the minimum of 0.42 um} {bamres: t: l = 0.145 um is below the minimum of 0.15 um} {bamres: t: type = 'nfet_03v3' must be one of nfet_01v8, pfet_01v8} {bamres: t: a pair holds two to four devices, not 1} {bamres: t: dummies = '-1' must be a whole number of units from 0 to 4} {no error} {no error} {bamres: t: dummies = '5' must be a whole number of units from 0 to 4}}
 
+test pair-widths "each device may take its own unit width, and a dummy takes the width of its neighbour" {
+    set plan [bamres::plan t [pair_params devices {a b c d} w {a 1 b 1 c 0.42 d 0.42} pattern {CD AB} tolerance 0.75]]
+    set sizes {}
+    foreach device [dict get $plan devices] {
+        lassign $device instance nets model values
+        set name [expr {[lindex $nets 0] eq "body" ? "dummy" : [string index $instance 1]}]
+        lappend sizes "$name [dict get $values w]"
+    }
+    list [lsort -unique $sizes] [lmap offset [dict get $plan offsets] {format %.3f $offset}]
+} {{{A 1} {B 1} {C 0.42} {D 0.42} {dummy 0.42} {dummy 1}} {0.707 0.707 0.707 0.707}}
+
+test pair-widths-bad "widths for some devices only, a width below the minimum and a garbled list are refused" {
+    list [error_of {bamres::plan t [pair_params w {a 1}]}] \
+        [error_of {bamres::plan t [pair_params w {a 1 b 0.415}]}] \
+        [error_of {bamres::plan t [pair_params w {a 1 b}]}] \
+        [error_of {bamres::plan t [pair_params w {a 1 c 1}]}]
+} {{bamres: t: w must be one width or a width for each of the devices a, b} {bamres: t: w of b = 0.415 um is below the minimum of 0.42 um} {bamres: t: w must be one width or a width for each of the devices a, b} {bamres: t: w must be one width or a width for each of the devices a, b}}
+
 test pair-8 "a pattern whose channel would join two ports is refused, and the same devices in one row build" {
     set params [bamres::read_params [file join $::cases pair_crowded_channel.tcl]]
     set crowded [error_of {bamres::plan crowded $params}]

@@ -143,12 +143,12 @@ The capacitance is the code times the unit. With `scaled`, every unit sees the s
 
 ### Transistor pair
 
-`mos_pair` draws two to four devices of `nfet_01v8` or `pfet_01v8` as equal one-finger units in the rows of a pattern, with dummy units at both ends of every row, inside the body's tap ring: a p-tap ring for nfets, and an n-tap ring in n-well for pfets.
+`mos_pair` draws two to four devices of `nfet_01v8` or `pfet_01v8` as one-finger units in the rows of a pattern, with dummy units at both ends of every row, inside the body's tap ring: a p-tap ring for nfets, and an n-tap ring in n-well for pfets.
 
 | Key | Meaning |
 |---|---|
 | `type` | `nfet_01v8` or `pfet_01v8` |
-| `w`, `l` | width and length of one unit, at least 0.42 µm and 0.15 µm |
+| `w`, `l` | width and length of one unit, at least 0.42 µm and 0.15 µm; `w` may instead give each device its own unit width, as `NAME WIDTH` for every device |
 | `devices` | names of the devices, two to four |
 | `nets` | the drain, gate and source net of each device, as `NAME {d NET g NET s NET}`; a terminal left out is the net NAME_d, NAME_g or NAME_s |
 | `pattern` | one string of letters for each row, top row first, as for `mim_array` |
@@ -161,6 +161,8 @@ The default tolerance asks for a common centroid, as in `ABBA` or `ABBA`/`BAAB`.
 |---|---|---|
 | each net of `nets` | metal2, or metal1 | on its track, or on the top of its bus where several channels carry it |
 | `body` | metal1 | the tap ring, the bulk of every unit and every terminal of the dummies |
+
+Units of different widths in one row share the bottom edge of their diffusions, and the row is as tall as its widest unit. A dummy takes the width of the unit beside it, and the centroid check places every unit of a row at half the height of the row's widest unit.
 
 Sources and drains fall on metal1 into the channel below their row, and gates rise into the channel above it from a stub in the gap between two units. A net that several channels carry runs on a metal1 bus to the right of the units. Units stand 0.83 µm apart, so the gate stubs keep clear of the source and drain stubs, and a unit takes `l` plus 1.41 µm along the row.
 
@@ -233,13 +235,13 @@ The cells of the loop filter (`mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `re
 | `ota_pdi` | CMFB sense-side diode and the `vcp` diode, pfets of 0.42 µm by 8 µm, no dummies | 5, 1 and 2 units | 24.84 × 13.94 | 346.3 |
 | `ota_rtail` | R_tail and the replica's, `res_high_po`, BBBABBBBABBB | 26.8 kΩ and 134 kΩ | 10.12 × 20.74 | 209.9 |
 | `ota_rx` | the replica's sense resistors and the `vcn` offset resistor, `res_xhigh_po`, 56 strips | 2 × 5 MΩ and 1.67 MΩ | 34.5 × 37.74 | 1,302.0 |
-| `cmp_nin` | comparator input pair and the nfet capacitors of its integration nodes, 2 µm by 0.3 µm, CAABBBBAAD/DAABBBBAAC | 8 and 2 units a side | 28.06 × 15.98 | 448.4 |
-| `cmp_tail` | clocked tail of the comparator, 0.42 µm by 0.6 µm, AB | 2 units | 11.96 × 6.46 | 77.3 |
-| `cmp_nx` | cross-coupled nfets and the output inverters' nfets, 0.42 µm by 0.15 µm, CDABBADC | 2 units each | 20.7 × 9.18 | 190.0 |
-| `cmp_px` | cross-coupled pfets and the output precharge, 0.42 µm by 0.15 µm, CABD/DBAC | 2 units each | 16.1 × 10.88 | 175.2 |
-| `cmp_ppre` | precharge of the integration nodes and the inverters' pfets, AB/CD, no dummies | 1 unit each | 7.82 × 8.5 | 66.5 |
-| `cmp_nlat` | nfets of the NOR SR latch, AB/DC, no dummies | 1 unit each | 7.82 × 7.82 | 61.2 |
-| `cmp_plat` | pfets of the NOR SR latch, ABCDDCBA, no dummies | 2 units each | 17.48 × 8.84 | 154.5 |
+| `cmp_nin` | comparator input pair, nfets of 4 µm by 0.15 µm, ABBABAAB | 4 units a side | 19.78 × 10.88 | 215.2 |
+| `cmp_tail` | clocked tail of the comparator, 4.2 µm by 0.15 µm, AB, no dummies | 2 units | 6.9 × 9.52 | 65.7 |
+| `cmp_nx` | cross-coupled nfets of 1.68 µm and the output inverters' nfets of 0.42 µm, by 0.15 µm, CD/AB, no dummies | 1 unit each | 7.82 × 9.52 | 74.4 |
+| `cmp_px` | cross-coupled pfets of 3.36 µm and the output inverters' pfets of 1.26 µm, by 0.15 µm, AB/CD, no dummies | 1 unit each | 8.74 × 12.58 | 109.9 |
+| `cmp_ppre` | precharge of the outputs and the integration nodes, 0.42 µm by 0.15 µm, AB/CD, no dummies | 1 unit each | 8.28 × 8.84 | 73.2 |
+| `cmp_nlat` | nfets of the NOR SR latch, 0.84 µm by 0.15 µm, AB/DC, no dummies | 1 unit each | 7.82 × 8.84 | 69.1 |
+| `cmp_plat` | pfets of the NOR SR latch, 1.68 µm by 0.15 µm, AB/DC, no dummies | 1 unit each | 8.28 × 10.88 | 90.1 |
 C1 and C2 are drawn as two halves so that the block can connect each anti-parallel between the two sides (the top plate of one half and the bottom plate of the other on each side), which gives both sides the same plate parasitics. `res_r2` floats between the OTA outputs. Its drawn value at the nominal code is 40.8 MΩ, so that with the OTA's output resistance across it the filter sees 40 MΩ. `cap_trim_series` is not part of the loop filter: it is the C trim bank of the library, which carries the planted fault `trim_msb_open`.
 
 ## Blocks
@@ -345,7 +347,7 @@ writes the large-signal curve of the extracted OTA with its bias (from the last 
 
 ### Comparator
 
-`comparator` is a StrongARM latch that decides on every rising edge of `clk`, followed by two inverters and a NOR SR latch. q is high after a decision with `inp` above `inn`, and q and qb each drive the retiming flip-flop of one DAC side. The input pair is eight 2 µm by 0.3 µm units a side on a clocked tail of two 0.42 µm by 0.6 µm nfets, which holds the pair near weak inversion, and each integration node carries an nfet gate of 4 µm by 0.3 µm as a capacitor (`cmp_nin`, `cmp_tail`). Both raise the integration node's capacitance to about 17 fF and lower the input pair's I/gm, which brings the input-referred noise under a tenth of the study's `vy` step at the cost of a slower integration. The inverters stay in the same state while the latch precharges, so both latch outputs see the same load whatever the SR latch holds. Without them the state-dependent gate capacitance of a NAND latch on the outputs moved the trip point by more than 3 mV in a first version.
+`comparator` is a StrongARM latch that decides on every rising edge of `clk`, followed by two inverters and a NOR SR latch. q is high after a decision with `inp` above `inn`, and q and qb each drive the retiming flip-flop of one DAC side. The input pair is four 4 µm by 0.15 µm units a side in one row (`cmp_nin`), on a clocked tail of two 4.2 µm by 0.15 µm nfets (`cmp_tail`). The cross-coupled nfets are 1.68 µm and the pfets 3.36 µm wide, and the output inverters' pfets are three times as wide as their nfets, so that the output that wins rises early. The inverters stay in the same state while the latch precharges, so both latch outputs see the same load whatever the SR latch holds. Without them the state-dependent gate capacitance of a NAND latch on the outputs moved the trip point by more than 3 mV in a first version.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -354,35 +356,35 @@ writes the large-signal curve of the extracted OTA with its bias (from the last 
 | `clk` | input | 20.48 MHz, decides on the rising edge |
 | `q`, `qb` | output | decision and its complement, each to one flip-flop of the DAC |
 
-The datasheet is `cace/comparator.yaml`, with three templates in `cace/templates/`. `comparator_tran.sch` loads each output with one `sky130_fd_sc_hd__dfxbp_1` and puts C2 across the inputs, and flips the sign of the input before each edge, from 10 mV down to 1 µV in decades. It times each decision from the clock edge to the later of q and qb at mid-rail, integrates the input sources' current while the clock is high for the kickback, and averages the supply current. ngspice resolves no input much below 1 µV, because both outputs then stay at the metastable point within its tolerances, so the regeneration time constant is the slope of the delay against ln(1/v) over 100 µV, 10 µV and 1 µV, and the delays at 10 nV, 1 nV and the smallest input that must be resolved follow from it.
+The datasheet is `cace/comparator.yaml`, with three templates in `cace/templates/`. Every template includes the netlist that `signoff extract` writes from the layout, which `cace/comparator.uses` names, so every figure of the datasheet is one of the extracted comparator. CACE's summary still says "netlist source: schematic", because the templates include that netlist themselves.
+
+`comparator_tran.sch` drives `clk` through one `sky130_fd_sc_hd__clkbuf_2`, loads each output with one `sky130_fd_sc_hd__dfxbp_1` clocked 4 ns after the comparator, and feeds the inputs through 1 kΩ with C3 (574 fF) from each input to ground and C2 (474 fF) across them. It first finds the trip point over 15 decisions in a row, moving the input against each decision by half its last step, and then flips the sign of the input about the trip point before each edge, from 10 mV down to 10 µV in decades. It times each decision from `clk` at the comparator's pin to the later of q and qb at mid-rail, integrates the input sources' current while the clock is high for the kickback, and averages the supply current of the comparator alone. The trip point is known to about 1 µV, so no smaller input is simulated. The regeneration time constant is the slope of the delay against ln(1/v) over 1 mV, 100 µV and 10 µV, and the delays at 10 nV, 1 nV and the smallest input that must be resolved follow from it, on the assumption that the latch stays linear below 10 µV.
 
 That smallest input comes from the DR row. A decision still open at the retiming edge can leave both flip-flops with one value, and the DAC then gives zero for a period, an error of the full DAC step that bypasses the noise shaping (finding B2 of the plan's review). At a rate r of such periods the error lies OSR/(2r) below full scale, which must be 10 dB under the DR row of 80 dB, so r ≤ 2.56·10⁻⁷. With `vy` gaussian of the sizing study's rms at −6 dBFS (2.08 mV) the density at zero is 192 per volt, and r = 2·v_min·192 V⁻¹ gives v_min = 0.67 nV. The retiming edge is planned 4.0 ns after the clock edge, which leaves 1 ns of the study's 5 ns of excess loop delay to the flip-flop and the DAC inverter, and the flip-flop needs 0.6 ns of set-up (the largest entry of the kit's Liberty table of `dfxbp_1` at ss, −40 °C and 1.76 V), so the delay at v_min is held to 3.4 ns. `dac` and `clockgen` must measure both figures (`plan:block:dac`, `plan:block:clockgen`).
 
-`comparator_noise.sch` measures the input-referred noise by the fraction of ones against a DC input (the thesis, Section 4.4), over 200 decisions at 100 MHz at five inputs, fitted to a gaussian distribution function. ngspice adds no device noise in a transient, so the bench places sources sized from a device estimate: a random charge of kT/C_p on each integration node at the end of its precharge, and a white voltage of 4kT/gm over 5 GHz in series with each input gate. C_p comes from an `.ac` of the precharged node, and the integration gain A and time T from a noiseless decision at 1 mV, so that gm = A·C_p/T. The hand figure is kT/C_p·(4/A + 2/A²), and the fit must lie within a factor of 2 of it. The result is an estimate, held to a tenth of the study's largest change of `vy` in one clock period at −6 dBFS (5.36 mV). `comparator_offset.sch` finds the offset of 40 mismatch samples (seeds 1 to 40, the kit's `tt_mm` section) by bisection.
+`comparator_noise.sch` measures the input-referred noise by the fraction of ones against a DC input (the thesis, Section 4.4), over 200 decisions at 100 MHz at five inputs about the trip point, fitted to a gaussian distribution function. It finds the trip point first, over 17 noiseless decisions in a row, and writes no result where the fraction of ones does not cross one half over the five inputs. ngspice adds no device noise in a transient, so the bench places sources sized from a device estimate: a random charge of kT/C_p on each integration node at the end of its precharge, and a white voltage of 4kT/gm over 5 GHz in series with each input gate. C_p comes from an `.ac` of the precharged node, and the integration gain A and time T from a noiseless decision at 1 mV, so that gm = A·C_p/T. The hand figure is kT/C_p·(4/A + 2/A²), and the fit must lie within a factor of 2 of it. The result is an estimate, held to a tenth of the study's largest change of `vy` in one clock period at −6 dBFS (5.36 mV). `comparator_offset.sch` finds the offset of 40 mismatch samples (seeds 1 to 40, the kit's `tt_mm` section) by bisection.
 
-The figures below are from the CACE run `RUN_2026-12-22_17-13-49` of `make cace` at the desk (CACE 2.13.0, ngspice 45, six jobs) on the netlist of this release, over tt, ss and ff at −40, 27 and 125 °C for the decision figures, and at tt 27 °C, ss 125 °C and ff −40 °C for the noise.
+The figures below are from the CACE run `RUN_2026-12-23_05-32-39` of `make cace` at the desk (CACE 2.13.0, ngspice 45, six jobs) on the extracted netlist of this release, over tt, ss and ff at −40, 27 and 125 °C for the decision figures, and at tt 27 °C, ss 125 °C and ff −40 °C for the noise.
 
 | Figure | tt 27 °C | Range | Limit |
 |---|---|---|---|
-| Decision delay at 10 mV, 1 mV | 1.274, 1.384 ns | 0.967 to 1.746, 1.046 to 1.902 ns | |
-| Decision delay at 100 µV, 10 µV | 1.490, 1.599 ns | 1.115 to 2.055, 1.196 to 2.190 ns | |
-| Decision delay at 10 nV, 1 nV (from the fit) | 1.911, 2.016 ns | 1.435 to 2.629, 1.515 to 2.859 ns | |
-| Regeneration time constant | 45.7 ps | 29.8 to 100.0 ps | |
-| Decision delay at v_min = 0.67 nV | 2.035 ns | 1.529 to 2.899 ns (ss −40 °C) | at most 3.4 ns |
-| Kickback, common, at 10 mV and 10 µV | −17.7 fC | −20.6 to −15.4 fC | |
-| Kickback, differential, at 10 mV | 0.104 fC | 0.102 to 0.106 fC | at most 2 fC |
-| Kickback, differential, at 10 µV | 0.0001 fC | 0.00005 to 0.00015 fC | at most 2 fC |
-| Supply current at 20.48 MHz | 2.47 µA | 2.30 to 2.78 µA | at most 8 µA at tt, held everywhere |
-| Input-referred noise, estimate | 264 µV (hand 309 µV) | 304 µV at ss 125 °C (hand 382 µV), 169 µV at ff −40 °C (hand 262 µV) | at most 536 µV, within 0.5 to 2 of the hand figure |
-| Offset sigma and mean, 40 samples at tt 27 °C | 5.03 mV, −0.74 mV | | printed |
+| Decision delay at 10 mV, 1 mV | 0.515, 0.607 ns | 0.418 to 0.672, 0.498 to 0.855 ns | |
+| Decision delay at 100 µV, 10 µV | 0.701, 0.794 ns | 0.570 to 1.084, 0.642 to 1.329 ns | |
+| Decision delay at 10 nV, 1 nV (from the fit) | 1.074, 1.167 ns | 0.857 to 2.040, 0.927 to 2.277 ns | |
+| Regeneration time constant | 40.5 ps | 30.7 to 103.0 ps | |
+| Decision delay at v_min = 0.67 nV | 1.183 ns | 0.940 to 2.319 ns (ss −40 °C) | at most 3.4 ns |
+| Kickback, common, at 10 mV and 10 µV | −13.6 fC | −15.5 to −12.2 fC | |
+| Kickback, differential, at 10 mV | 0.064 fC | 0.060 to 0.068 fC | at most 2 fC |
+| Kickback, differential, at 10 µV | 0.027 fC | 0.025 to 0.027 fC | at most 2 fC |
+| Supply current at 20.48 MHz | 4.55 µA | 4.24 to 5.84 µA | at most 8 µA |
+| Input-referred noise, estimate | 167 µV (hand 242 µV) | 212 µV at ss 125 °C (hand 286 µV), 147 µV at ff −40 °C (hand 253 µV) | at most 536 µV, within 0.5 to 2 of the hand figure |
+| Offset sigma and mean, 40 samples at tt 27 °C | 4.71 mV, 0.28 mV | | printed |
 
-The kick is the charge that the comparator puts on `vy`, negative when it draws charge from it. The differential part stays small because both integration nodes fall to ground in every decision. In a loop of 512 times oversampling the offset acts at the comparator, after the loop filter's gain, so the datasheet only prints it.
+The kick is the charge that the comparator puts on `vy`, negative when it draws charge from it. The differential part stays small because both integration nodes fall to ground in every decision and each input couples alike to its own integration node. In a loop of 512 times oversampling the offset acts at the comparator, after the loop filter's gain, so the datasheet only prints it.
 
-ngspice resolves smaller inputs from a clean operating point than after a decision of the other sign: one decision from the operating point at tt 27 °C took 1.754 ns at 1 nV and 1.521 ns at 1 µV, in a deck of the desk with the template's tolerances. Below about 10 nV those delays grow by less than τ·ln(10) a decade, which the solver's tolerances explain, so the datasheet takes the fitted time constant, which gives 2.016 ns at 1 nV and errs on the long side.
+The layout is 28.52 µm by 35.02 µm (998.8 µm², `make layouts`): `cmp_nin` and `cmp_tail` along the bottom, `cmp_ppre`, `cmp_nx` and `cmp_nlat` above them, and `cmp_px` over `cmp_nx` with `cmp_plat` over `cmp_nlat`, inside one p-tap ring. The inputs rise in stacks over the pair to metal4. p and r each rise from the pair's bottom channel on metal3 across both input tracks to `cmp_nx`, and run on metal4 of equal length to `cmp_ppre`. on and op rise side by side from `cmp_nx` to `cmp_px` and reach `cmp_ppre` on metal4, and onb and opb run from `cmp_nx` and `cmp_px` to the SR latch. In the extraction of a desk `signoff extract`, the wiring adds 12.3 and 11.3 fF to p and r and 12.6 and 11.9 fF to on and op, with 5.1 fF between on and op, and `inp` couples 0.39 fF to p against 0.40 fF from `inn` to r. The remaining imbalance gives a trip point of +1.0 to +1.4 mV in the bench `comparator` of `signoff`, which the datasheet's benches find and take the input about.
 
-The layout is 30.36 µm by 46.92 µm (1,424.5 µm², `make layouts`): `cmp_nin` along the bottom, `cmp_nlat` and `cmp_nx` above it, and the n-well cells `cmp_px` with `cmp_plat` over it and `cmp_ppre` beside them on top, with `cmp_tail` under `cmp_ppre` so that `clk` stays short, inside one p-tap ring. `inp` and `inn` rise in equal stacks over the pair to metal4, and p and r, on and op, and q and qb are routed in pairs of equal length on the same layers. The block's own wiring adds about the same to each side (7.1 and 6.8 fF to p and r, 4.9 and 5.1 fF to on and op), but inside `cmp_nin` the integration node p carries 23.9 fF against 18.9 fF on r in the extraction of a desk `signoff` run, so the extracted comparator has a systematic offset that the schematic datasheet does not see. `cmp_nx` and `cmp_plat` are drawn in one row, because `mos_pair` refuses their two-row patterns, whose channels would join two nets (see Transistor pair).
-
-`benches/tests/test_comparator.py` compares the fitted time constant at tt 27 °C with C/gm of the cross-coupled pair at its metastable point (29.7 ps from gm = 182 µS and C = 5.4 fF against 45.7 ps, a ratio of 1.54; the nodes p and r under the nfets add to the fitted figure), v_min with the derivation above, the delay at 10 mV with one decision from the operating point (1.312 ns against 1.274 ns), and the common kick with the step that it leaves on 10 pF in series with each input (−18.9 fC against −17.7 fC).
+`benches/tests/test_comparator.py` compares the fitted time constant at tt 27 °C with C/gm of the cross-coupled pair at its metastable point (42.5 ps from gm = 695 µS and C = 29.6 fF against 40.5 ps, a ratio of 0.95), v_min with the derivation above, the delay at 10 mV with one decision from the operating point (0.494 ns against 0.515 ns), and the common kick with the step that it leaves on 10 pF in series with each input (−14.7 fC against −13.6 fC), all on the extracted netlist. It also runs the bench `comparator` of `signoff` on a comparator whose outputs are swapped, which must print no figure.
 
 ## Sizing study
 
@@ -412,6 +414,8 @@ A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`.
 `signoff/pending` is the one list of what is open: specification rows not met yet, parts not built yet (`plan:` rows), and known misses of the project's own tests (`miss:` rows). A datasheet result that misses its limit after three recorded attempts stands there as `miss:cace:BLOCK:RESULT`, and `make cace` prints it and goes on. A row is removed as soon as nothing fails under it.
 
 The bench `ota` (`benches/decks/ota_offset.sp`) runs the OTA with its bias at code 8 and prints its input offset `offset_mv`, its Gm `gm_us` and its supply current `idd_ua`. At 40 mismatch samples with fixed seeds it measures the stretch row `ota_offset_sigma`.
+
+The bench `comparator` (`benches/decks/comparator.sp`) runs the extracted comparator with the clock buffer, the flip-flop loads and the inputs of the datasheet's decision template, finds the trip point and measures the same sequence of inputs about it. It prints `delay_10m_ns`, `delay_10u_ns`, `tau_ps`, `delay_min_ns`, `kick_diff_fc`, `kick_common_fc`, `trip_mv` and `idd_ua`, and it prints nothing where a node leaves −0.6 V to 2.4 V or a decision goes the wrong way. The rows `comparator_delay_min` (at most 3.4 ns) and `comparator_kick_diff` (at most 2 fC) judge it at every corner at −40, 27 and 125 °C.
 
 | Planted fault | Patch | Must fail |
 |---|---|---|
