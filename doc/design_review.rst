@@ -163,6 +163,11 @@ These cases came up in ngspice runs of the project's own tests and benches and i
      - major
      - Shorter input pair, stronger tail and latch, inputs coupled alike.
      - Bench ``comparator`` of ``signoff``, datasheet on the extracted netlist.
+   * - P5
+     - The README gave a trim bank's capacitance as code times unit, but each extracted bank adds a fixed part, present at code 0.
+     - minor
+     - The README gives drawn values and points to the extraction.
+     - Nothing, because no block uses the bank.
 
 
 Review of the sizing change

@@ -139,7 +139,7 @@ The resistance is the fixed part plus the code times the unit, plus the on-resis
 | `vdd` | metal1 | supply of the transmission gates and their inverters, `series` only |
 | `vss` | metal1 | substrate, the grounded switches and the dummy ring |
 
-The capacitance is the code times the unit. With `scaled`, every unit sees the same switch resistance, so the bank's time constant does not depend on the code. In the `series` form the bottom plates and their parasitic capacitance sit on the switch side, so you connect `b` to the node of lower impedance (for C3, the OTA output). A transmission gate at 0.9 V is weak, so a `series` bank needs wide gates. The switch row lies under the array where it fits, and to the right of the buses where it does not.
+The drawn capacitance is the code times the unit. The extracted bank adds a fixed part that is present at code 0 (the top-plate bus and, in the `series` form, the open switches in series with every unit), so take the bank's range from its extraction. With `scaled`, every unit sees the same switch resistance, so the bank's time constant does not depend on the code. In the `series` form the bottom plates and their parasitic capacitance sit on the switch side, so you connect `b` to the node of lower impedance (for C3, the OTA output). A transmission gate at 0.9 V is weak, so a `series` bank needs wide gates. The switch row lies under the array where it fits, and to the right of the buses where it does not.
 
 ### Transistor pair
 
@@ -211,8 +211,8 @@ The cells of the loop filter (`mim_c1`, `mim_c2`, `mim_c3`, `res_in_dac` and `re
 | `res_iso_small` | two `res_iso_pw` resistors of 2.65 µm, two strips each, pattern ABBA | 2 × 200 kΩ | 32.66 × 81.26 | 2,654.0 |
 | `res_r2` | R2, a fixed part and 5 bits, 0.35 µm `res_xhigh_po`, gates of 0.42 µm by 0.5 µm | 20.74 MΩ + code × 1.81 MΩ | 52.44 × 134.98 | 7,078.4 |
 | `res_trim_small` | smallest chain, 3 bits and no fixed part | code × 100 kΩ | 12.42 × 17.68 | 219.6 |
-| `cap_trim_series` | `series` bank, 6.4 µm units, 4 µm gates, a slice for each unit | code × 85.8 fF | 73.6 × 66.3 | 4,879.7 |
-| `cap_trim_gnd` | grounded bank of 5 µm units, a 0.42 µm nfet for each unit | code × 53.0 fF | 34.04 × 49.98 | 1,701.3 |
+| `cap_trim_series` | `series` bank, 6.4 µm units, 4 µm gates, a slice for each unit | code × 85.8 fF, drawn | 73.6 × 66.3 | 4,879.7 |
+| `cap_trim_gnd` | grounded bank of 5 µm units, a 0.42 µm nfet for each unit | code × 53.0 fF, drawn | 34.04 × 49.98 | 1,701.3 |
 | `pair_ota_in` | OTA input pair, nfets of 10 µm by 4 µm, four units a side, ABBA/BAAB, p-tap ring | 160 µm² of gate a side | 40.02 × 31.28 | 1,251.8 |
 | `mirror_load` | 1:1 pfet mirror of 4 µm by 2 µm units, ABBA, n-tap ring | 2 units a side | 25.3 × 10.88 | 275.3 |
 | `pair_small` | nfet pair of 2 µm by 1 µm units, ABBA, p-tap ring | 2 units a side | 18.4 × 9.52 | 175.2 |
