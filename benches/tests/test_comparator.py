@@ -211,22 +211,80 @@ echo series $&common
     assert decision["kick_cm_10m"] == pytest.approx(charge, rel=0.15)
 
 
-def test_deck_refuses_a_comparator_of_the_wrong_sense(tmp_path):
-    """The sign-off bench writes no figure for a comparator whose q follows inn."""
+MODEL = ROOT / "tests" / "cases" / "comparator_model.sp"
+
+
+def run_deck(folder, model):
+    """The sign-off bench on a comparator netlist at tt and 27 C; its output, or None on a failed run."""
     values = defaults()
-    swapped = NETLIST.read_text().replace(".subckt comparator ", ".subckt comparator_layout ", 1)
     deck = DECK.read_text().split("\n", 1)[1]
-    text = (f"* comparator bench on a comparator of the wrong sense\n"
+    text = (f"* comparator bench at tt and 27 C\n"
             f".lib {values['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
             f".include {values['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
-            f".temp 27\n.param vdd=1.8\n{swapped}\n"
-            f".subckt comparator vdd vss inp inn clk q qb\n"
-            f"xlayout vdd vss inp inn clk qb q comparator_layout\n.ends\n{deck}")
+            f".temp 27\n.param vdd=1.8\n{model}\n{deck}")
+    try:
+        return ngspice.run(folder, text)
+    except ngspice.NgspiceError:
+        return None
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+def model_delay(v, th, tau=200e-12, gain=10, tlatch=20e-12):
+    """Delay of the behavioural model from the clock edge to the output latched at th."""
+    s0 = gain * v
+    return tau * math.log(th / s0) + tau / 2 * math.log((1 - s0 * s0) / (1 - th * th)) + tlatch * math.log(2)
+
+
+@pytest.mark.parametrize("th_q, th_qb, qplus, qminus", [(0.5, 0.7, "3f", "1f"), (0.7, 0.5, "1f", "3f")],
+                         ids=["qb_later_plus_kick", "q_later_minus_kick"])
+def test_deck_against_a_model_of_known_delay_and_kick(tmp_path, th_q, th_qb, qplus, qminus):
+    """The sign-off bench on a behavioural comparator, with each figure worked out by hand.
+
+    The later output latches at 0.7 of full regeneration, whichever of q and qb it is, and the
+    larger differential kick (1.5 fC) comes with one sign or the other.
+    """
+    model = MODEL.read_text().replace("th_q=0.5 th_qb=0.7 qbase=8f qplus=3f qminus=1f",
+                                      f"th_q={th_q} th_qb={th_qb} qbase=8f qplus={qplus} qminus={qminus}")
+    output = run_deck(tmp_path / "model", model)
+    assert output is not None, "the bench failed on the behavioural comparator"
+    bench = figures(output)
+    print(bench)
+
+    # The model's trip point is 0, so the bench's estimate shortens the input of one sign
+    trip = abs(bench["trip_mv"]) * 1e-3
+    assert trip < 2e-6, trip
+    levels = [10e-3, 1e-3, 100e-6, 10e-6]
+    delays = [model_delay(v - trip, 0.7) for v in levels]
+    x = [math.log(1 / v) for v in levels[1:]]
+    y = delays[1:]
+    mx, my = sum(x) / 3, sum(y) / 3
+    tau = sum((a - mx) * (b - my) for a, b in zip(x, y)) / sum((a - mx) ** 2 for a in x)
+    vmin = defaults()["osr"] / 2 / 10 ** ((80 + 10) / 10) / (2 / (math.sqrt(2 * math.pi) * 2.08e-3))
+    atmin = delays[3] + tau * math.log(10e-6 / vmin)
+    print(f"hand: {delays[0] * 1e9:.4f} and {delays[3] * 1e9:.4f} ns, tau {tau * 1e12:.2f} ps, "
+          f"{atmin * 1e9:.4f} ns at v_min")
+    assert bench["delay_10m_ns"] == pytest.approx(delays[0] * 1e9, rel=0.01)
+    assert bench["delay_10u_ns"] == pytest.approx(delays[3] * 1e9, rel=0.01)
+    assert bench["tau_ps"] == pytest.approx(tau * 1e12, rel=0.02)
+    assert bench["delay_min_ns"] == pytest.approx(atmin * 1e9, rel=0.01)
+    assert bench["kick_diff_fc"] == pytest.approx(1.5, rel=0.02)
+    assert bench["kick_common_fc"] == pytest.approx(-9.5, rel=0.02)
+    assert bench["idd_ua"] == pytest.approx(4.5, rel=0.01)
+
+
+def test_deck_refuses_a_comparator_of_the_wrong_sense(tmp_path):
+    """The sign-off bench writes no figure for a comparator whose q follows inn."""
+    model = MODEL.read_text().replace(".subckt comparator ", ".subckt comparator_right ", 1)
+    model += ("\n.subckt comparator vdd vss inp inn clk q qb\n"
+              "xright vdd vss inp inn clk qb q comparator_right\n.ends\n")
+
     # The trip point search runs away with the sense flipped, so the measures
     # may fail outright, which ngspice reports as an error
-    try:
-        output = ngspice.run(tmp_path / "wrong", text)
-    except ngspice.NgspiceError:
+    output = run_deck(tmp_path / "wrong", model)
+    if output is None:
         output = (tmp_path / "wrong" / "deck.sp.out").read_text()
     print(output[-800:])
     assert "decided the wrong way" in output or "out of interval" in output

@@ -358,7 +358,7 @@ writes the large-signal curve of the extracted OTA with its bias (from the last 
 
 The datasheet is `cace/comparator.yaml`, with three templates in `cace/templates/`. Every template includes the netlist that `signoff extract` writes from the layout, which `cace/comparator.uses` names, so every figure of the datasheet is one of the extracted comparator. CACE's summary still says "netlist source: schematic", because the templates include that netlist themselves.
 
-`comparator_tran.sch` drives `clk` through one `sky130_fd_sc_hd__clkbuf_2`, loads each output with one `sky130_fd_sc_hd__dfxbp_1` clocked 4 ns after the comparator, and feeds the inputs through 1 kΩ with C3 (574 fF) from each input to ground and C2 (474 fF) across them. It first finds the trip point over 15 decisions in a row, moving the input against each decision by half its last step, and then flips the sign of the input about the trip point before each edge, from 10 mV down to 10 µV in decades. It times each decision from `clk` at the comparator's pin to the later of q and qb at mid-rail, integrates the input sources' current while the clock is high for the kickback, and averages the supply current of the comparator alone. The trip point is known to about 1 µV, so no smaller input is simulated. The regeneration time constant is the slope of the delay against ln(1/v) over 1 mV, 100 µV and 10 µV, and the delays at 10 nV, 1 nV and the smallest input that must be resolved follow from it, on the assumption that the latch stays linear below 10 µV.
+`comparator_tran.sch` drives `clk` through one `sky130_fd_sc_hd__clkbuf_2`, loads each output with one `sky130_fd_sc_hd__dfxbp_1` clocked 4 ns after the comparator, and feeds the inputs through 1 kΩ with C3 (574 fF) from each input to ground and C2 (474 fF) across them. It first finds the trip point over 15 decisions in a row, moving the input against each decision by half its last step, and then flips the sign of the input about the trip point before each edge, from 10 mV down to 10 µV in decades. It times each decision from `clk` at the comparator's pin to the later of q and qb at mid-rail, integrates the input sources' current while the clock is high for the kickback, and averages the supply current of the comparator alone. The trip point is known to about 1 µV, so no smaller input is simulated. The regeneration time constant is the slope of the delay against ln(1/v) over 1 mV, 100 µV and 10 µV, and the delays at 10 nV, 1 nV and the smallest input that must be resolved follow from it, on the assumption that the latch stays linear below 10 µV. The transient takes steps of at most 50 ps, to hold the time of CI. At 5 ps, desk runs of the bench `comparator` of `signoff` read 44.3 ps and 1.245 ns at v_min at tt 27 °C against 40.5 ps and 1.183 ns, and 2.319 ns at ss −40 °C against 2.322 ns, so the time constants of the faster corners read up to about 9 % short, while the slowest corner, which sets the row, holds.
 
 That smallest input comes from the DR row. A decision still open at the retiming edge can leave both flip-flops with one value, and the DAC then gives zero for a period, an error of the full DAC step that bypasses the noise shaping (finding B2 of the plan's review). At a rate r of such periods the error lies OSR/(2r) below full scale, which must be 10 dB under the DR row of 80 dB, so r ≤ 2.56·10⁻⁷. With `vy` gaussian of the sizing study's rms at −6 dBFS (2.08 mV) the density at zero is 192 per volt, and r = 2·v_min·192 V⁻¹ gives v_min = 0.67 nV. The retiming edge is planned 4.0 ns after the clock edge, which leaves 1 ns of the study's 5 ns of excess loop delay to the flip-flop and the DAC inverter, and the flip-flop needs 0.6 ns of set-up (the largest entry of the kit's Liberty table of `dfxbp_1` at ss, −40 °C and 1.76 V), so the delay at v_min is held to 3.4 ns. `dac` and `clockgen` must measure both figures (`plan:block:dac`, `plan:block:clockgen`).
 
@@ -384,7 +384,7 @@ The kick is the charge that the comparator puts on `vy`, negative when it draws 
 
 The layout is 28.52 µm by 35.02 µm (998.8 µm², `make layouts`): `cmp_nin` and `cmp_tail` along the bottom, `cmp_ppre`, `cmp_nx` and `cmp_nlat` above them, and `cmp_px` over `cmp_nx` with `cmp_plat` over `cmp_nlat`, inside one p-tap ring. The inputs rise in stacks over the pair to metal4. p and r each rise from the pair's bottom channel on metal3 across both input tracks to `cmp_nx`, and run on metal4 of equal length to `cmp_ppre`. on and op rise side by side from `cmp_nx` to `cmp_px` and reach `cmp_ppre` on metal4, and onb and opb run from `cmp_nx` and `cmp_px` to the SR latch. In the extraction of a desk `signoff extract`, the wiring adds 12.3 and 11.3 fF to p and r and 12.6 and 11.9 fF to on and op, with 5.1 fF between on and op, and `inp` couples 0.39 fF to p against 0.40 fF from `inn` to r. The remaining imbalance gives a trip point of +1.0 to +1.4 mV in the bench `comparator` of `signoff`, which the datasheet's benches find and take the input about.
 
-`benches/tests/test_comparator.py` compares the fitted time constant at tt 27 °C with C/gm of the cross-coupled pair at its metastable point (42.5 ps from gm = 695 µS and C = 29.6 fF against 40.5 ps, a ratio of 0.95), v_min with the derivation above, the delay at 10 mV with one decision from the operating point (0.494 ns against 0.515 ns), and the common kick with the step that it leaves on 10 pF in series with each input (−14.7 fC against −13.6 fC), all on the extracted netlist. It also runs the bench `comparator` of `signoff` on a comparator whose outputs are swapped, which must print no figure.
+`benches/tests/test_comparator.py` compares the fitted time constant at tt 27 °C with C/gm of the cross-coupled pair at its metastable point (42.5 ps from gm = 695 µS and C = 29.6 fF against 40.5 ps, a ratio of 0.95), v_min with the derivation above, the delay at 10 mV with one decision from the operating point (0.494 ns against 0.515 ns), and the common kick with the step that it leaves on 10 pF in series with each input (−14.7 fC against −13.6 fC), all on the extracted netlist. It also runs the bench `comparator` of `signoff` on a behavioural comparator of known regeneration (`tests/cases/comparator_model.sp`, τ = 200 ps), once with qb and once with q as the later output and with the larger differential kick on either sign, against the delays, time constant, kick and supply current worked out by hand (0.469 ns at 10 mV, 1.873 ns at 10 µV, 204.4 ps and 3.838 ns at v_min against 0.470, 1.865 ns, 203.1 ps and 3.818 ns, and 1.5 fC), and once with its outputs swapped, which must print no figure.
 
 ## Sizing study
 
@@ -403,7 +403,7 @@ The figures are those of an ideal model with the ngspice noise of single devices
 
 `make test` runs the tcltest suites of `tests/unit` with `tclsh`. Some of them start Magic, one reads the built GDS files with KLayout from the venv, and some run ngspice on the kit's combined library, one thread each, in folders under `build/test-ngspice`. The suites print each test as it passes and end with a line `N passed, N failed`. Test inputs that the project writes are in `tests/cases`.
 
-At the same time, on the second core, `make test` runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files (with listed misses and relative limits), the bias against its hand calculation, that the bias stays dead without its start-up devices, the loop break of `benches/loopbreak.py`, the OTA curve command against wrong inputs and its Gm against a hand calculation, and the OTA datasheet's noise transfer against the sizing study, its Gm and HD3 against a plain DC sweep, and its output resistance and output common mode over the swing against a DC sweep of the outputs apart.
+At the same time, on the second core, `make test` runs the tests of the sizing study in `sizing/tests` and of the benches in `benches/tests` with pytest from the venv. They check the kit readers against small copies of the kit's files, the MNA solver and the loop against hand calculations, the noise runs against the weak-inversion floor, each budget just inside and just past its limit, and that the committed generated files equal what `make sizing` writes. The bench tests check the temperature correction against the card in ngspice, the CACE post-check against small result files (with listed misses and relative limits), the bias against its hand calculation, that the bias stays dead without its start-up devices, the loop break of `benches/loopbreak.py`, the OTA curve command against wrong inputs and its Gm against a hand calculation, and the OTA datasheet's noise transfer against the sizing study, its Gm and HD3 against a plain DC sweep, and its output resistance and output common mode over the swing against a DC sweep of the outputs apart. The tests of the comparator's datasheet and of its sign-off bench are described under Comparator.
 
 A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`. It passes while its case fails and prints the miss, and it fails once its case passes, so that you drop the row.
 
