@@ -65,26 +65,10 @@ default_conditions:
     display: Mid-rail
     unit: V
     typical: 0.9
-  fclk:
-    display: Clock frequency
-    unit: Hz
-    typical: 20.48e6
   c2:
     display: C2, floating across the inputs
     unit: F
     typical: 474e-15
-  c3:
-    display: C3, from each input to ground
-    unit: F
-    typical: 574e-15
-  rsource:
-    display: Source resistance of each input
-    unit: Ω
-    typical: 1000
-  tretime:
-    display: Retiming edge after the clock edge
-    unit: s
-    typical: 4e-9
   osr:
     display: Oversampling ratio
     typical: 512
@@ -110,9 +94,11 @@ parameters:
   decision:
     display: Decision, kick and supply
     description: >-
-      The clock comes through one sky130_fd_sc_hd__clkbuf_2, and the inputs
-      through the source resistance with C3 from each to ground and C2 across
-      them. The first 15 periods find the comparator's trip point, and the
+      The template runs the sign-off bench benches/decks/comparator.sp, which
+      sets the clock, loads and inputs: 20.48 MHz through one
+      sky130_fd_sc_hd__clkbuf_2, and 1 kOhm from each source with C3 (574 fF)
+      from each input to ground and C2 (474 fF) across them, at a common mode
+      of 0.9 V. The first 15 periods find the comparator's trip point, and the
       input then changes sign before each edge about it. The decision delay
       runs from clk at mid-rail at the comparator's pin to the later of q and
       qb at mid-rail, for inputs of 10 mV, 1 mV, 100 µV and 10 µV, the later of
@@ -135,8 +121,8 @@ parameters:
       source delivers while the clock is high, common and differential ((q_p -
       q_n) / 2, the larger of the two signs), at 10 mV and 10 µV, against 2 fC
       for the differential part. The supply current of the comparator alone,
-      without its clock buffer and loads, averaged over the eight measured
-      periods, is held to 8 µA at every condition. Every figure is of the
+      without its clock buffer and loads, averaged over the measured periods,
+      is held to 8 µA at every condition. Every figure is of the
       netlist that signoff extracts from the layout.
     spec:
       delay_10m:

@@ -66,6 +66,8 @@ def decision(tmp_path_factory):
     dut = folder / "root" / "build" / "cace" / "comparator" / "dut"
     dut.mkdir(parents=True)
     shutil.copy(NETLIST, dut / "comparator_extracted_27.spice")
+    (folder / "root" / "benches" / "decks").mkdir(parents=True)
+    shutil.copy(DECK, folder / "root" / "benches" / "decks" / DECK.name)
     values = defaults()
     values.update(root=folder / "root", simpath=folder / "run", filename="tran", N=0)
     ngspice.run(folder / "run", render("comparator_tran.sch", values))

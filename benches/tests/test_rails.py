@@ -15,19 +15,28 @@ BANDS = re.compile(r"if vecmax\(v\(\$node\)\) le (\S+) & vecmin\(v\(\$node\)\) g
 WRITES = re.compile(r"^ *echo .*(?:\.data|= \$)", re.M)
 
 
+INCLUDE = re.compile(r"^\.include CACE\{root\}/(benches/decks/\S+)$", re.M)
+
+
 def plain(text):
     """Control text of a template or deck, with CACE's escapes undone."""
     return text.replace("\\{", "{").replace("\\}", "}")
 
 
+def source(path):
+    """Text of a template or deck, followed by each bench deck that a template includes."""
+    text = plain(path.read_text())
+    return text + "".join("\n" + (ROOT / name).read_text() for name in INCLUDE.findall(text))
+
+
 def blocks(path):
-    return [match.group(0) for match in CHECK.finditer(plain(path.read_text()))]
+    return [match.group(0) for match in CHECK.finditer(source(path))]
 
 
 @pytest.mark.parametrize("path", TEMPLATES + DECKS, ids=lambda path: path.name)
 def test_every_bench_checks_its_nodes(path):
     """Each bench runs the check after its analyses and writes its results only inside the rails."""
-    text = plain(path.read_text())
+    text = source(path)
     found = blocks(path)
     print(f"{path.name}: {len(found)} checks")
     assert found, f"{path.name} has no rail check"
@@ -76,7 +85,7 @@ def run(tmp_path, block, volts, listing=True, control=0):
 
 
 @pytest.mark.parametrize("path", [ROOT / "cace" / "templates" / "gmr.sch",
-                                  ROOT / "cace" / "templates" / "comparator_tran.sch"],
+                                  ROOT / "benches" / "decks" / "comparator.sp"],
                          ids=lambda path: path.name)
 def test_check_just_inside_and_just_past_each_rail(path, tmp_path):
     """A node 10 mV inside either end of the band leaves a result, 10 mV past it none."""

@@ -358,13 +358,13 @@ writes the large-signal curve of the extracted OTA with its bias (from the last 
 
 The datasheet is `cace/comparator.yaml`, with three templates in `cace/templates/`. Every template includes the netlist that `signoff extract` writes from the layout, which `cace/comparator.uses` names, so every figure of the datasheet is one of the extracted comparator. CACE's summary still says "netlist source: schematic", because the templates include that netlist themselves.
 
-`comparator_tran.sch` drives `clk` through one `sky130_fd_sc_hd__clkbuf_2`, loads each output with one `sky130_fd_sc_hd__dfxbp_1` clocked 4 ns after the comparator, and feeds the inputs through 1 kΩ with C3 (574 fF) from each input to ground and C2 (474 fF) across them. It first finds the trip point over 15 decisions in a row, moving the input against each decision by half its last step, and then flips the sign of the input about the trip point before each edge, from 10 mV down to 10 µV in decades. It times each decision from `clk` at the comparator's pin to the later of q and qb at mid-rail, integrates the input sources' current while the clock is high for the kickback, and averages the supply current of the comparator alone. The trip point is known to about 1 µV, so no smaller input is simulated. The regeneration time constant is the slope of the delay against ln(1/v) over 1 mV, 100 µV and 10 µV, and the delays at 10 nV, 1 nV and the smallest input that must be resolved follow from it, on the assumption that the latch stays linear below 10 µV. The transient takes steps of at most 50 ps, to hold the time of CI. At 5 ps, desk runs of the bench `comparator` of `signoff` read 44.3 ps and 1.245 ns at v_min at tt 27 °C against 40.5 ps and 1.183 ns, and 2.319 ns at ss −40 °C against 2.322 ns, so the time constants of the faster corners read up to about 9 % short, while the slowest corner, which sets the row, holds.
+`comparator_tran.sch` includes the bench `comparator` of `signoff` (`benches/decks/comparator.sp`), so both measure one way, and adds the datasheet's derived figures. The bench drives `clk` through one `sky130_fd_sc_hd__clkbuf_2`, loads each output with one `sky130_fd_sc_hd__dfxbp_1` clocked 4 ns after the comparator, and feeds the inputs through 1 kΩ with C3 (574 fF) from each input to ground and C2 (474 fF) across them. It first finds the trip point over 15 decisions in a row, moving the input against each decision by half its last step, and then flips the sign of the input about the trip point before each edge, from 10 mV down to 10 µV in decades. It times each decision from `clk` at the comparator's pin to the later of q and qb at mid-rail, integrates the input sources' current while the clock is high for the kickback, and averages the supply current of the comparator alone. The trip point is known to about 1 µV, so no smaller input is simulated. The regeneration time constant is the slope of the delay against ln(1/v) over 1 mV, 100 µV and 10 µV, and the delays at 10 nV, 1 nV and the smallest input that must be resolved follow from it, on the assumption that the latch stays linear below 10 µV. The transient takes steps of at most 50 ps, to hold the time of CI. At 5 ps, desk runs of the bench `comparator` of `signoff` read 44.3 ps and 1.245 ns at v_min at tt 27 °C against 40.5 ps and 1.183 ns, and 2.319 ns at ss −40 °C against 2.322 ns, so the time constants of the faster corners read up to about 9 % short, while the slowest corner, which sets the row, holds.
 
 That smallest input comes from the DR row. A decision still open at the retiming edge can leave both flip-flops with one value, and the DAC then gives zero for a period, an error of the full DAC step that bypasses the noise shaping (finding B2 of the plan's review). At a rate r of such periods the error lies OSR/(2r) below full scale, which must be 10 dB under the DR row of 80 dB, so r ≤ 2.56·10⁻⁷. With `vy` gaussian of the sizing study's rms at −6 dBFS (2.08 mV) the density at zero is 192 per volt, and r = 2·v_min·192 V⁻¹ gives v_min = 0.67 nV. The retiming edge is planned 4.0 ns after the clock edge, which leaves 1 ns of the study's 5 ns of excess loop delay to the flip-flop and the DAC inverter, and the flip-flop needs 0.6 ns of set-up (the largest entry of the kit's Liberty table of `dfxbp_1` at ss, −40 °C and 1.76 V), so the delay at v_min is held to 3.4 ns. `dac` and `clockgen` must measure both figures (`plan:block:dac`, `plan:block:clockgen`).
 
 `comparator_noise.sch` measures the input-referred noise by the fraction of ones against a DC input (the thesis, Section 4.4), over 200 decisions at 100 MHz at five inputs about the trip point, fitted to a gaussian distribution function. It finds the trip point first, over 17 noiseless decisions in a row, and writes no result where the fraction of ones does not cross one half over the five inputs. ngspice adds no device noise in a transient, so the bench places sources sized from a device estimate: a random charge of kT/C_p on each integration node at the end of its precharge, and a white voltage of 4kT/gm over 5 GHz in series with each input gate. C_p comes from an `.ac` of the precharged node, and the integration gain A and time T from a noiseless decision at 1 mV, so that gm = A·C_p/T. The hand figure is kT/C_p·(4/A + 2/A²), and the fit must lie within a factor of 2 of it. The result is an estimate, held to a tenth of the study's largest change of `vy` in one clock period at −6 dBFS (5.36 mV). `comparator_offset.sch` finds the offset of 40 mismatch samples (seeds 1 to 40, the kit's `tt_mm` section) by bisection.
 
-The figures below are from the CACE run `RUN_2026-12-23_05-32-39` of `make cace` at the desk (CACE 2.13.0, ngspice 45, six jobs) on the extracted netlist of this release, over tt, ss and ff at −40, 27 and 125 °C for the decision figures, and at tt 27 °C, ss 125 °C and ff −40 °C for the noise.
+The figures below are from the CACE run `RUN_2026-12-23_07-52-57` of `make cace` at the desk (CACE 2.13.0, ngspice 45, six jobs) on the extracted netlist of this release, over tt, ss and ff at −40, 27 and 125 °C for the decision figures, and at tt 27 °C, ss 125 °C and ff −40 °C for the noise.
 
 | Figure | tt 27 °C | Range | Limit |
 |---|---|---|---|
@@ -415,7 +415,7 @@ A test whose case is a known miss is listed in `signoff/pending` as `miss:NAME`.
 
 The bench `ota` (`benches/decks/ota_offset.sp`) runs the OTA with its bias at code 8 and prints its input offset `offset_mv`, its Gm `gm_us` and its supply current `idd_ua`. At 40 mismatch samples with fixed seeds it measures the stretch row `ota_offset_sigma`.
 
-The bench `comparator` (`benches/decks/comparator.sp`) runs the extracted comparator with the clock buffer, the flip-flop loads and the inputs of the datasheet's decision template, finds the trip point and measures the same sequence of inputs about it. It prints `delay_10m_ns`, `delay_10u_ns`, `tau_ps`, `delay_min_ns`, `kick_diff_fc`, `kick_common_fc`, `trip_mv` and `idd_ua`, and it prints nothing where a node leaves −0.6 V to 2.4 V or a decision goes the wrong way. The rows `comparator_delay_min` (at most 3.4 ns) and `comparator_kick_diff` (at most 2 fC) judge it at every corner at −40, 27 and 125 °C.
+The bench `comparator` (`benches/decks/comparator.sp`) runs the extracted comparator with its clock buffer, flip-flop loads and input network, finds the trip point and measures a sequence of inputs about it (see Comparator). The datasheet's decision template includes it. It prints `delay_10m_ns`, `delay_10u_ns`, `tau_ps`, `delay_min_ns`, `kick_diff_fc`, `kick_common_fc`, `trip_mv` and `idd_ua`, and it prints nothing where a node leaves −0.6 V to 2.4 V or a decision goes the wrong way. The rows `comparator_delay_min` (at most 3.4 ns) and `comparator_kick_diff` (at most 2 fC) judge it at every corner at −40, 27 and 125 °C.
 
 | Planted fault | Patch | Must fail |
 |---|---|---|
