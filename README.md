@@ -382,7 +382,7 @@ The figures below are from the CACE run `RUN_2026-12-23_07-52-57` of `make cace`
 
 The kick is the charge that the comparator puts on `vy`, negative when it draws charge from it. The differential part stays small because both integration nodes fall to ground in every decision and each input couples alike to its own integration node. In a loop of 512 times oversampling the offset acts at the comparator, after the loop filter's gain, so the datasheet only prints it.
 
-The layout is 28.52 µm by 35.02 µm (998.8 µm², `make layouts`): `cmp_nin` and `cmp_tail` along the bottom, `cmp_ppre`, `cmp_nx` and `cmp_nlat` above them, and `cmp_px` over `cmp_nx` with `cmp_plat` over `cmp_nlat`, inside one p-tap ring. The inputs rise in stacks over the pair to metal4. p and r each rise from the pair's bottom channel on metal3 across both input tracks to `cmp_nx`, and run on metal4 of equal length to `cmp_ppre`. on and op rise side by side from `cmp_nx` to `cmp_px` and reach `cmp_ppre` on metal4, and onb and opb run from `cmp_nx` and `cmp_px` to the SR latch. In the extraction of a desk `signoff extract`, the wiring adds 12.3 and 11.3 fF to p and r and 12.6 and 11.9 fF to on and op, with 5.1 fF between on and op, and `inp` couples 0.39 fF to p against 0.40 fF from `inn` to r. The remaining imbalance gives a trip point of +1.0 to +1.4 mV in the bench `comparator` of `signoff`, which the datasheet's benches find and take the input about.
+The layout is 28.52 µm by 35.02 µm (998.8 µm², `make layouts`): `cmp_nin` and `cmp_tail` along the bottom, `cmp_ppre`, `cmp_nx` and `cmp_nlat` above them, and `cmp_px` over `cmp_nx` with `cmp_plat` over `cmp_nlat`, inside one p-tap ring. The inputs rise in stacks over the pair to metal4. p and r each rise from the pair's bottom channel on metal3 across both input tracks to `cmp_nx`, and run on metal4 of equal length to `cmp_ppre`. on and op rise side by side from `cmp_nx` to `cmp_px` and reach `cmp_ppre` on metal4, and onb and opb run from `cmp_nx` and `cmp_px` to the SR latch. In the netlist that `signoff extract signoff/bamres.toml comparator` writes at the desk for this layout, the wiring adds 12.3 and 11.3 fF to p and r and 12.6 and 11.9 fF to on and op, with 5.1 fF between on and op, and `inp` couples 0.39 fF to p against 0.40 fF from `inn` to r. The remaining imbalance gives a trip point of +1.0 to +1.4 mV over the 15 conditions of a desk run of `signoff sim signoff/bamres.toml comparator`, which the datasheet's benches find and take the input about.
 
 `benches/tests/test_comparator.py` compares the fitted time constant at tt 27 °C with C/gm of the cross-coupled pair at its metastable point (42.5 ps from gm = 695 µS and C = 29.6 fF against 40.5 ps, a ratio of 0.95), v_min with the derivation above, the delay at 10 mV with one decision from the operating point (0.494 ns against 0.515 ns), and the common kick with the step that it leaves on 10 pF in series with each input (−14.7 fC against −13.6 fC), all on the extracted netlist. It also runs the bench `comparator` of `signoff` on a behavioural comparator of known regeneration (`tests/cases/comparator_model.sp`, τ = 200 ps), once with qb and once with q as the later output and with the larger differential kick on either sign, against the delays, time constant, kick and supply current worked out by hand (0.469 ns at 10 mV, 1.873 ns at 10 µV, 204.4 ps and 3.838 ns at v_min against 0.470, 1.865 ns, 203.1 ps and 3.818 ns, and 1.5 fC), and once with its outputs swapped, which must print no figure.
 
